@@ -1,0 +1,80 @@
+# =============================================================================
+# Makefile  builds, tests and signs off the readyref reference
+# =============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS      := readyref_core readyref_bias readyref_start readyref_filter
+JOBS       ?= $(shell nproc)
+
+# Each xschem run gets its own undo store in memory, because runs that start
+# together otherwise clash and can leave a netlist cut short.
+XSCHEM = mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+         --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
+.PHONY: all netlists lvs-netlists sequencer test measure-test wake headroom plots clean
+all: netlists sequencer
+
+# -----------------------------------------------------------------------------
+# Schematics and netlists
+# -----------------------------------------------------------------------------
+
+xschem/readyref_core.sch: scripts/readyref_core_sch.tcl xschem/readyref_amp.sym
+	tclsh $< > $@.new && mv $@.new $@
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+lvs-netlists: $(CELLS:%=build/lvs/%.spice)
+
+build/xschem/readyref_core.spice: xschem/readyref_amp.sch
+build/lvs/readyref_core.spice: xschem/readyref_amp.sch
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
+	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; false)
+
+# Wire loads carry lvs_ignore=open, so this netlist is the one that LVS reads.
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
+	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; false)
+
+# -----------------------------------------------------------------------------
+# Sequencer model for d_cosim
+# -----------------------------------------------------------------------------
+
+sequencer: build/verilator/readyref_sequencer.so
+
+# vlnggen takes only .v names and exits 0 when Verilator fails, so the build
+# starts clean, reads a .v copy, and checks for its product.
+build/verilator/readyref_sequencer.so: rtl/readyref_sequencer.sv
+	rm -rf $(@D) && mkdir -p $(@D)
+	cp $< $(@D)/readyref_sequencer.v
+	cd $(@D) && ngspice vlnggen -- --top-module readyref_sequencer_cosim readyref_sequencer.v > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -f $@ || (cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; false)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+measure-test:
+	tclsh tests/measure_test.tcl
+
+test: all measure-test
+	signoff run -j $(JOBS) signoff/readyref.toml
+
+# The main job: the wake-up at the typical corner through the sequencer
+wake: all
+	signoff sim -j 1 signoff/readyref.toml wake --corner tt
+
+headroom: all
+	signoff sim -j 2 --out build/headroom signoff/readyref.toml headroom --corner tt,ss_cold
+
+# The plots are committed; gnuplot draws them.
+plots: all
+	signoff sim -j 3 --out build/plots signoff/readyref.toml tc ramp --corner tt
+	tclsh scripts/plots.tcl build/plots doc
+
+clean:
+	rm -rf build

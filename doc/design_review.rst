@@ -1,0 +1,108 @@
+.. ============================================================================
+.. design_review.rst  faults found in the plan, and what covers them
+.. ============================================================================
+
+=========================
+readyref design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work, by reading and hand calculation,
+and a second reading followed. The table below gives each finding with its
+failing case, its severity, the fix that went into the design, and the bench
+or run that covers it. A run named as later is not built yet and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - tt, 1.8 V, 27 C: the offset gain to VREF is 7.3, not 6.6, because the
+       emitter resistance of each branch (R1 / ln 8) was left out, and the PNP
+       current-gain mismatch was missing.
+     - medium
+     - The amplifier is held to about 0.37 mV of input offset sigma, with
+       about 600 um2 per input device and a large LVT load.
+     - ``dc`` bench, 100 samples from zero with KICK low (row vref_sigma)
+   * - DR2
+     - ss, 1.62 V, -40 C: a pfet_01v8 mirror load needs 1.18 V and leaves the
+       input pair about 0.15 V.
+     - medium
+     - Load and second stage are pfet_01v8_lvt.
+     - ``headroom`` bench at tt and ss_cold (saturation margins printed)
+   * - DR3
+     - Any corner: a DC temperature sweep carries a false operating point
+       from one temperature to the next.
+     - medium
+     - Each temperature point is a transient from zero supply, and
+       ``scripts/box_tc.tcl`` rejects a point with VREF outside 0.70 to 0.80 V.
+     - ``tc`` bench at every corner
+   * - DR4
+     - 1 ms supply ramp with EN tied high: the sequencer never sees a reset,
+       so READY can rise with VREF at zero.
+     - high
+     - The sequencer is reset while EN or PGOOD is low. PGOOD comes from
+       readyref_start.
+     - ``wake`` bench, second case (EN tied high, 1 ms ramp); the Icarus
+       reset test comes later
+   * - DR5
+     - Power-up with KICK low at ss_cold: a threshold sense on VO releases
+       near 0.61 V, below the 0.67 V where the loop climbs on its own.
+     - medium
+     - The start-up releases its VO pull-up between 0.8 V and 1.1 V at every
+       corner.
+     - ``dc`` bench (100 samples, KICK low) and ``ramp`` bench
+   * - DR6
+     - tt, 27 C: a 28/46 divider gives 0.745 V, and one R2 unit moves VREF by
+       8 mV.
+     - medium
+     - The divider centres VREF. R5 is made of half units for a finer step.
+     - Row vref_typical (``wake`` bench at tt)
+   * - DR7
+     - Every corner: the mirror pole of the large LVT load sits near the
+       crossover and can take about 15 degrees.
+     - medium
+     - The loop bench measures the margin with the real load and filter.
+     - ``loop`` bench at every corner (row phase_margin)
+   * - R2.1
+     - 1 ms ramp with EN tied high at ff, 85 C: a MOS threshold on VDD trips
+       near 1.1 V, so READY rises while VO is pinned near VDD.
+     - high
+     - PGOOD senses that VO is regulated rather than the level of VDD.
+     - ``wake`` bench, second case, at every corner
+   * - R2.2
+     - The tc and psrr_dc rows bind the extracted core, but the plan judged
+       only the schematic.
+     - high
+     - A configuration of kind analog for readyref_core, with DRC, LVS and
+       the tc and psrr_dc rows on the extracted netlist.
+     - Later, with the layout (``signoff/pending``)
+   * - R2.3
+     - ss_cold: an AC analysis about a false operating point reports a high
+       PSRR for a reference that has not started.
+     - medium
+     - The psrr and loop benches compare VREF at the operating point with a
+       settled transient from zero supply and fail beyond 1 mV.
+     - ``psrr`` and ``loop`` benches (op_error_mv)
+   * - R2.4
+     - R2 / R1 centred on the ngspice zero-slope point leaves about 45 ppm/C
+       on silicon, where the body's tc1 adds VT tc1 to the slope.
+     - medium
+     - R2 is 39.5 units, between the zero-slope ratio of ngspice and that of
+       silicon.
+     - ``tc`` bench; the silicon estimate comes later with the model
+   * - R2.5
+     - A second stage at the load's channel length is 3600 um2 with an 18 pF
+       gate, which slows wake-up and puts its pole near the crossover.
+     - medium
+     - The second stage has a short channel, W/L set for the load's gate
+       voltage.
+     - ``loop`` and ``wake`` benches at every corner

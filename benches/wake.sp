@@ -42,9 +42,9 @@ echo "vref_error_pct = $&ramp_error_pct"
 echo "vref_v = $&vref_final_ramp"
 
 * wake from power-down
-meas tran t_en     when v(en)=0.9 rise=2
-meas tran t_ready  when v(ready)=0.9 rise=2
-meas tran vref_at_ready find v(vref) when v(ready)=0.9 rise=2
+meas tran t_en     when v(en)=0.9 rise=1 td=1.25m
+meas tran t_ready  when v(ready)=0.9 rise=1 td=1.25m
+meas tran vref_at_ready find v(vref) when v(ready)=0.9 rise=1 td=1.25m
 meas tran vref_final avg v(vref) from=1.39m to=1.4m
 let t_ready_us = 1e6 * (t_ready - t_en)
 let vref_error_pct = 100 * abs(vref_at_ready - vref_final) / vref_final

@@ -79,6 +79,90 @@ bench's own comparison failed it as intended. Nodesets at the settled tt
 values (benches/operating_point.spice) now steer .op, and the comparison
 stays.
 
+1.10 NaN at zero bias in the ss corner
+-------------------------------------
+
+An nfet_01v8 of W = 0.42 um with L of 19.9 um or more gives NaN at zero bias
+in the kit's ss corner, so every bench that starts from zero supply failed
+its operating point at ss_cold. The long devices of readyref_start use
+W = 0.5 um or L of 16 um at most.
+
+1.11 Labels that merge nets
+---------------------------
+
+In an early readyref_start, two lab_pin labels landed on the same
+coordinates and xschem joined their nets without a warning, which shorted
+the bias injection device into the pull-up stack. Each group of devices now
+has a row of its own, and the net count was checked.
+
+1.12 Stale VBN in a fast ramp
+-----------------------------
+
+VBN drains slowly through its own diode, so a pull-up gated by VBN read a
+dead bias as started and the start took several microseconds in a 1 us
+ramp. The pull-up is an LVT stack with its gate at VSS, and the VBN sense is
+two units wide.
+
+1.13 PGOOD high before VO could be regulated
+--------------------------------------------
+
+The first start-up cell took PGOOD from senses that run on the bias current.
+With the bias starved they read good, and the wake bench at tt saw READY
+rise 543 us into the 1 ms ramp with EN tied high, at VDD = 0.98 V and VREF
+= 0.34 V. The headroom sense on VO is now gated by VBP, which falls near 0
+when the bias is starved, so the sense reads pinned. PGOOD needs the bias
+up, VO above the release level, and VDD - VO above 0.15 to 0.21 V. Its
+pull-up is limited by the bias current and loaded by 40 fF, so it rises
+more slowly than the senses. The same run also left the reference at zero
+after EN was lowered and raised again.
+
+1.14 VO spike at wake-up
+------------------------
+
+The bias kick pulled VBP low, and the VO injection, a copy of VBP, spiked to
+about 50 uA and VO to 1.8 V. The injection is now held off while the bias
+sense is high, the kick device is weaker (L = 16 um), and the KICK leg adds
+only half again.
+
+1.15 VO stuck at 0.43 V at ss_cold
+----------------------------------
+
+With KICK low, an injection of 3.7 uA at ss_cold could not overcome the
+amplifier's 3 uA sink and the core's load. The injection device is 12/0.5,
+which gives 5.9 uA at ss_cold.
+
+1.16 Start-up current at ff_hot
+-------------------------------
+
+Narrow copies of W = 1 um carried more than their width ratio, and a
+separate reference branch added more, for 0.76 uA at ff_hot after start-up.
+The copies are 4/8 and the branch is gone, for 0.13 to 0.28 uA.
+
+1.17 PGOOD half way in a fast ramp
+----------------------------------
+
+Below 0.9 V of VDD the PGOOD buffer pair could not switch, and PGOOD sat at
+0.6 VDD during a 1 us ramp. The first buffer device is pfet_01v8_lvt of
+0.42/1, which also keeps its leakage at ff_hot low.
+
+1.18 Weak settling bypass at ss_cold
+-----------------------------------
+
+The first bypass pair of RF (nfet_01v8 0.42/0.15 and pfet_01v8 0.84/0.15)
+barely conducted at ss, 1.62 V, -40 C, with VREF at mid supply. VREF then
+lagged VRAW by 2.8 mV when FAST fell, so the tc bench read an unsettled
+point at -40 C (59.5 ppm/C) and the psrr and loop benches failed their own
+comparison of the operating point with the transient by 1.1 mV. The pair is
+now nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 4/0.35, and the tc bench reads
+19.8 ppm/C at ss_cold.
+
+1.19 Supply rejection at 100 kHz
+--------------------------------
+
+With RF at 1.7 MOhm the filter corner lay near 9 kHz and the rejection at
+100 kHz was 29.7 to 30.5 dB, against the stretch row's 30 dB. RF is now
+sixteen units, about 3.5 MOhm, for a corner near 4.5 kHz.
+
 2 Tool failures
 ===============
 

@@ -619,20 +619,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1680 0 0 {name=CG model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1820 1650 0 1 {name=l169 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1820 1710 0 1 {name=l170 sig_type=std_logic lab=VSS}
 T {rise slower than the P and T senses} 1860 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1680 0 0 {name=MB1
-W=0.84 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1680 0 0 {name=MB1
+W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 2100 1650 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2060 1680 0 0 {name=l172 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2100 1710 0 1 {name=l173 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 2100 1680 0 1 {name=l174 sig_type=std_logic lab=VDD}
+T {LVT holds PGOOD low below 1 V} 2120 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1680 0 0 {name=MB2
 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -648,7 +649,7 @@ C {lab_pin.sym} 2320 1680 0 0 {name=l176 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2360 1710 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2360 1680 0 1 {name=l178 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1680 0 0 {name=MB3
-W=1.68 L=0.5 nf=1 mult=1
+W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -27,7 +27,7 @@ vload   vload   0      {vdd}
 xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 
 .save v(vref)
-.tran 20n 60u
+.tran 0.2u 60u
 .meas tran vref_v  avg v(vref) from=50u to=60u
 .meas tran vref_mv param='1000*vref_v'
 .end

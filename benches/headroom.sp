@@ -32,7 +32,7 @@ xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 * two, so their upper units sit in triode by design and only the lower units
 * are read.
 .control
-tran 50n 50u
+tran 0.2u 50u
 
 let pair = 1000 * (abs(@m.xdut.xcore.x1.xminp_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x1.xminp_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let cascode = 1000 * (abs(@m.xdut.xcore.x1.xmcas_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x1.xmcas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))

@@ -31,7 +31,7 @@ vload   vload   0      {vdd}
 xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 
 .save i(vsup) v(vref)
-.tran 50n 300u
+.tran 0.2u 300u
 
 .control
 run

@@ -53,7 +53,7 @@ let ti = (1 - iy) / iy
 let tv = ac1.tv
 wrdata loop.txt tv ti
 
-tran 50n 50u
+tran 0.2u 50u
 meas tran vref_settled avg v(vref) from=40u to=50u
 
 * the AC is only worth something about the started reference

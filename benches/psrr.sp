@@ -45,7 +45,7 @@ let psrr_100k_db = -gain_100k
 echo "psrr_dc_db = $&psrr_dc_db"
 echo "psrr_100k_db = $&psrr_100k_db"
 
-tran 50n 50u
+tran 0.2u 50u
 meas tran vref_settled avg v(vref) from=40u to=50u
 
 * the AC is only worth something about the started reference

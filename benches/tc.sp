@@ -37,7 +37,7 @@ xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 .control
 foreach celsius -40 -20 0 20 27 45 65 85
   option temp = $celsius
-  tran 50n 50u
+  tran 0.2u 50u
   meas tran vref_point avg v(vref) from=40u to=50u
   echo "tc_point $celsius $&vref_point"
 end

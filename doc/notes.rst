@@ -9,8 +9,12 @@ readyref design notes
 1 Design failures
 =================
 
-Each failure met during design is kept here with its cause and its fix. The
-runs named are schematic simulations at the corner given.
+Each failure met during design is kept here with its cause and its fix.
+Every figure is from a schematic simulation. Items 1.2 to 1.8 and 1.10 to
+1.17 come from block runs made while the cells were designed, outside the
+project's benches: the amplifier, bias and start-up cells alone, with ideal
+sources and kit resistors standing in for their neighbours. Those decks are
+not kept. The other items name the project bench that showed them.
 
 1.1 Kit PNP ignores mult
 ------------------------

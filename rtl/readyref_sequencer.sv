@@ -4,8 +4,8 @@
 
 module readyref_sequencer #(
   parameter int KICK_COUNT  = 3,
-  parameter int FAST_COUNT  = 14,
-  parameter int READY_COUNT = 15
+  parameter int FAST_COUNT  = 12,
+  parameter int READY_COUNT = 13
 ) (
   input  logic CLK,
   input  logic EN,

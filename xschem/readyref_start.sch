@@ -568,7 +568,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 800 1650 0 1 {name=l153 sig_type=std_logic lab=G3}
+C {lab_pin.sym} 800 1650 0 1 {name=l153 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 760 1680 0 0 {name=l154 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 800 1710 0 1 {name=l155 sig_type=std_logic lab=G}
 C {lab_pin.sym} 800 1680 0 1 {name=l156 sig_type=std_logic lab=VDD}
@@ -676,6 +676,98 @@ C {lab_pin.sym} 20 1930 0 1 {name=l183 sig_type=std_logic lab=PGOOD}
 C {lab_pin.sym} -20 1960 0 0 {name=l184 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 20 1990 0 1 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1960 0 1 {name=l186 sig_type=std_logic lab=VSS}
+T {supply sense} 0 1900 0 0 0.3 0.3 {}
+T {U stays low until MU1, with its gate at VSS, carries IB, near 1.3 to 1.4 V
+of VDD. Below that the bias PMOS starves, T reads a low VO as high, and
+PGOOD could rise with VO far from regulation. MU1 is the same device type
+as the bias PMOS, so the trip follows its threshold over the corners.} 0 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2060 0 0 {name=MU1
+W=0.5 L=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2060 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2090 0 1 {name=l303 sig_type=std_logic lab=U}
+C {lab_pin.sym} 20 2060 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {weak, gate at VSS} 20 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2060 0 0 {name=MU2
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 280 2030 0 1 {name=l305 sig_type=std_logic lab=U}
+C {lab_pin.sym} 240 2060 0 0 {name=l306 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 280 2090 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 2060 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {one bias unit, IB} 280 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2060 0 0 {name=MUP
+W=0.84 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 2030 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 2060 0 0 {name=l310 sig_type=std_logic lab=U}
+C {lab_pin.sym} 540 2090 0 1 {name=l311 sig_type=std_logic lab=UB}
+C {lab_pin.sym} 540 2060 0 1 {name=l312 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2060 0 0 {name=MUN
+W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 800 2030 0 1 {name=l313 sig_type=std_logic lab=UB}
+C {lab_pin.sym} 760 2060 0 0 {name=l314 sig_type=std_logic lab=U}
+C {lab_pin.sym} 800 2090 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 2060 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {UB, a fourth input of the PGOOD NOR} 540 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2060 0 0 {name=MG7
+W=0.84 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 2030 0 1 {name=l317 sig_type=std_logic lab=G3}
+C {lab_pin.sym} 1020 2060 0 0 {name=l318 sig_type=std_logic lab=UB}
+C {lab_pin.sym} 1060 2090 0 1 {name=l319 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 1060 2060 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2060 0 0 {name=MG8
+W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 2030 0 1 {name=l321 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1280 2060 0 0 {name=l322 sig_type=std_logic lab=UB}
+C {lab_pin.sym} 1320 2090 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 2060 0 1 {name=l324 sig_type=std_logic lab=VSS}
 T {Wire loads} -40 2140 0 0 0.4 0.4 {}
 C {capa.sym} 0 2240 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 2210 0 1 {name=l187 sig_type=std_logic lab=S}

@@ -10,8 +10,8 @@ JOBS       ?= $(shell nproc)
 
 # Each xschem run gets its own undo store in memory, because runs that start
 # together otherwise clash and can leave a netlist cut short.
-XSCHEM = mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-         --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+XSCHEM_SETUP = set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+XSCHEM = mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 .PHONY: all netlists lvs-netlists sequencer test measure-test wake headroom plots clean
 all: netlists sequencer
@@ -31,13 +31,13 @@ build/lvs/readyref_core.spice: xschem/readyref_amp.sch
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
-	$(XSCHEM) -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
+	$(XSCHEM) --tcl '$(XSCHEM_SETUP)' -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; false)
 
 # Wire loads carry lvs_ignore=open, so this netlist is the one that LVS reads.
 build/lvs/%.spice: xschem/%.sch
 	@mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
+	$(XSCHEM) --tcl '$(XSCHEM_SETUP); set lvs_ignore 1' -o $(@D) -N $(@F) $(CURDIR)/$< > $(@D)/$*.log 2>&1 || (cat $(@D)/$*.log; false)
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; false)
 
 # -----------------------------------------------------------------------------

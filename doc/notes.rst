@@ -13,8 +13,10 @@ Each failure met during design is kept here with its cause and its fix.
 Every figure is from a schematic simulation. Items 1.2 to 1.8 and 1.10 to
 1.17 come from block runs made while the cells were designed, outside the
 project's benches: the amplifier, bias and start-up cells alone, with ideal
-sources and kit resistors standing in for their neighbours. Those decks are
-not kept. The other items name the project bench that showed them.
+sources and kit resistors standing in for their neighbours. Items 1.20 and
+1.21 come from runs of the analog top level outside the benches, with the
+supply and controls of the idd and ramp benches. Those decks are not kept.
+The other items name the project bench that showed them.
 
 1.1 Kit PNP ignores mult
 ------------------------
@@ -166,6 +168,42 @@ now nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 4/0.35, and the tc bench reads
 With RF at 1.7 MOhm the filter corner lay near 9 kHz and the rejection at
 100 kHz was 29.7 to 30.5 dB, against the stretch row's 30 dB. RF is now
 sixteen units, about 3.5 MOhm, for a corner near 4.5 kHz.
+
+1.20 Start-up fighting the amplifier at wake-up
+-----------------------------------------------
+
+The first start-up cell injected up to 16 uA into VO. At ss_cold the fast
+rise of VO pushed DRIVE, the gate of the amplifier's output device, up to
+2.3 V through the Miller capacitor, so the output device stayed off. When
+the injection released near 1.1 V, the 3 uA sink pulled VO back to 0.3 V
+and the cycle repeated every 0.9 us for about 7 us, while the mirror node
+drained from VDD. PGOOD then came 6.9 us after EN at ss_cold (4.0 us at tt),
+and the wake bench at tt read 20.2 us from EN to READY. The start-up now
+pulls DRIVE down by one IB (two with KICK) while VO is below the release
+level, so the Miller capacitor limits the rise of VO and the amplifier
+takes over from a gate near its operating point. In a wake from power-down
+run on the analog top level alone, PGOOD comes 1.5 us after EN at tt,
+2.1 us at ss_cold and 0.7 us at ff_hot, and VREF is within 0.25% of its
+final value 12 us after EN at every corner. DRIVE became a port of the
+amplifier, the core and the start-up cell.
+
+1.21 PGOOD from a starved sense at low supply
+---------------------------------------------
+
+On the analog top level in a 1 ms ramp, the second start-up cell still
+raised PGOOD at VDD = 0.97 V at tt, 1.16 V at ss_cold and 0.81 V at ff_hot,
+with VO between 0.6 and 0.8 V. There the bias PMOS takes almost all of
+VDD, VBP sits near 0 V, and the VO sense T reads a low VO as high. A supply
+sense U was added: MU1, a pfet_01v8 with its gate at VSS, must carry one
+bias unit before PGOOD can rise. PGOOD now rises at VDD = 1.51 V at tt,
+1.47 V at ss_cold and 1.57 V at ff_hot, with VO within 15 mV of 1.22 V.
+
+1.22 Wake-up counts
+-------------------
+
+The sequencer counts from the later of EN and PGOOD. With READY at count 15
+the wake bench read 20.2 us at tt, above the 20 us limit. FAST now falls at
+count 12 and READY rises at count 13.
 
 2 Tool failures
 ===============

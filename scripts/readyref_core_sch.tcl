@@ -127,7 +127,7 @@ puts "G {}\nK {}\nV {}\nS {}\nE {}"
 
 # ports, in cell order
 set y -600
-foreach {kind port} {iopin VDD iopin VSS ipin VBN ipin EN ipin ENB opin VO iopin VFB opin VRAW} {
+foreach {kind port} {iopin VDD iopin VSS ipin VBN ipin EN ipin ENB opin VO iopin VFB opin VRAW iopin DRIVE} {
     puts "C {$kind.sym} -200 $y 0 0 {name=p_$port lab=$port}"
     incr y 20
 }
@@ -135,7 +135,7 @@ puts "T {VO is the amplifier output and VFB the top of the resistors. The level 
 
 # error amplifier
 place readyref_amp.sym 0 -500 {name=x1} \
-    {VDD VDD VSS VSS VBN VBN EN EN ENB ENB INP VA INN VB OUT VO} \
+    {VDD VDD VSS VSS VBN VBN EN EN ENB ENB INP VA INN VB OUT VO DRIVE DRIVE} \
     "VA to INP: node B moves 3x as far as node A"
 
 # PNP pair and dummies

@@ -28,8 +28,8 @@ xbuffast FAST  VSS VSS VDD VDD FASTI  sky130_fd_sc_hd__buf_2
 * Blocks
 * -----------------------------------------------------------------------------
 xbias    VDD VSS ENI ENB VBN VBP                       readyref_bias
-xstart   VDD VSS ENI ENB KICKI VBN VBP VO PGOOD        readyref_start
-xcore    VDD VSS VBN ENI ENB VO VFB VRAW               readyref_core
+xstart   VDD VSS ENI ENB KICKI VBN VBP VO PGOOD DRIVE  readyref_start
+xcore    VDD VSS VBN ENI ENB VO VFB VRAW DRIVE         readyref_core
 xfilter  VDD VSS ENB FASTI VRAW VREF                   readyref_filter
 
 * -----------------------------------------------------------------------------
@@ -43,5 +43,6 @@ cwvbn    VBN   VSS 10f
 cwvbp    VBP   VSS 5f
 cwvo     VO    VSS 10f
 cwvraw   VRAW  VSS 10f
+cwdrive  DRIVE VSS 5f
 
 .ends readyref_analog_split

@@ -326,22 +326,15 @@ C {lab_pin.sym} 1280 840 0 0 {name=l86 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1320 870 0 1 {name=l87 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1320 840 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {T preset high in power-down} 1340 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 840 0 0 {name=MXP
-W=0.84 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1580 810 0 1 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 840 0 0 {name=l90 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1580 870 0 1 {name=l91 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1580 840 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 840 0 0 {name=MXN
-W=0.42 L=0.5 nf=1 mult=1
+T {Amplifier start-up} -40 1020 0 0 0.4 0.4 {}
+T {While VO is below the release level, T is high and DRIVE, the gate of the
+amplifier's output device, is pulled down by about IB, plus IB more while
+KICK is high. The Miller capacitor then sets the rise of VO near 1 V/us, and
+the amplifier takes over from a gate already near its operating point.
+An injection into VO instead pushed DRIVE above VDD through the Miller
+capacitor and the two fought at ss_cold for 7 us.} -40 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=MDT
+W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -350,72 +343,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1840 810 0 1 {name=l93 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1800 840 0 0 {name=l94 sig_type=std_logic lab=T}
-C {lab_pin.sym} 1840 870 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 840 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {VO injection} -40 1020 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MIS
-W=12 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1120 0 0 {name=l98 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 1150 0 1 {name=l99 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 20 1120 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {6 to 16 uA, clears the amplifier sink at ss_cold} 40 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=MIK
-W=6 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 280 1090 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 240 1120 0 0 {name=l102 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 280 1150 0 1 {name=l103 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 280 1120 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {plus 50 percent while KICK is high} 300 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1120 0 0 {name=MSS
-W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 540 1090 0 1 {name=l105 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 500 1120 0 0 {name=l106 sig_type=std_logic lab=S}
-C {lab_pin.sym} 540 1150 0 1 {name=l107 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 540 1120 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {held off while the bias is kicked} 560 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1120 0 0 {name=MSW
-W=2 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 800 1090 0 1 {name=l109 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 760 1120 0 0 {name=l110 sig_type=std_logic lab=X}
-C {lab_pin.sym} 800 1150 0 1 {name=l111 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 800 1120 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1120 0 0 {name=MA1
-W=0.42 L=1 nf=1 mult=1
+C {lab_pin.sym} 20 1210 0 1 {name=l401 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} -20 1240 0 0 {name=l402 sig_type=std_logic lab=T}
+C {lab_pin.sym} 20 1270 0 1 {name=l403 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 20 1240 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {on while VO is low} 40 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=MDB1
+W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -424,12 +358,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1060 1090 0 1 {name=l113 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1020 1120 0 0 {name=l114 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1060 1150 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 1120 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1120 0 0 {name=MA2
-W=0.42 L=1 nf=1 mult=1
+C {lab_pin.sym} 280 1210 0 1 {name=l405 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 240 1240 0 0 {name=l406 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 280 1270 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1240 0 1 {name=l408 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1240 0 0 {name=MDB2
+W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -438,12 +372,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1320 1090 0 1 {name=l117 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1280 1120 0 0 {name=l118 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1320 1150 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 1120 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1120 0 0 {name=MKP
-W=0.42 L=0.5 nf=1 mult=1
+C {lab_pin.sym} 540 1210 0 1 {name=l409 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 500 1240 0 0 {name=l410 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 540 1270 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1240 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {two bias units, IB} 300 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1240 0 0 {name=MDK
+W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -452,24 +387,39 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1580 1090 0 1 {name=l121 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1540 1120 0 0 {name=l122 sig_type=std_logic lab=KICK}
-C {lab_pin.sym} 1580 1150 0 1 {name=l123 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 1580 1120 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1120 0 0 {name=MKU
-W=0.42 L=0.5 nf=1 mult=1
+C {lab_pin.sym} 800 1210 0 1 {name=l413 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 760 1240 0 0 {name=l414 sig_type=std_logic lab=KICK}
+C {lab_pin.sym} 800 1270 0 1 {name=l415 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 800 1240 0 1 {name=l416 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MDB3
+W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1840 1090 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1800 1120 0 0 {name=l126 sig_type=std_logic lab=KICK}
-C {lab_pin.sym} 1840 1150 0 1 {name=l127 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 1840 1120 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1210 0 1 {name=l417 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 1020 1240 0 0 {name=l418 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 1270 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1240 0 1 {name=l420 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1240 0 0 {name=MDB4
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 1210 0 1 {name=l421 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 1280 1240 0 0 {name=l422 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1320 1270 0 1 {name=l423 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1240 0 1 {name=l424 sig_type=std_logic lab=VSS}
+T {KICK adds two more units} 820 1280 0 0 0.2 0.2 {}
 T {VO headroom sense} -40 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=ME
 W=4 L=2 nf=1 mult=1
@@ -779,17 +729,11 @@ C {capa.sym} 240 2240 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 240 2210 0 1 {name=l191 sig_type=std_logic lab=T}
 C {lab_pin.sym} 240 2270 0 1 {name=l192 sig_type=std_logic lab=VSS}
 C {capa.sym} 360 2240 0 0 {name=CW4 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 360 2210 0 1 {name=l193 sig_type=std_logic lab=X}
+C {lab_pin.sym} 360 2210 0 1 {name=l193 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 360 2270 0 1 {name=l194 sig_type=std_logic lab=VSS}
 C {capa.sym} 480 2240 0 0 {name=CW5 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 480 2210 0 1 {name=l195 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 480 2210 0 1 {name=l195 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 480 2270 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2240 0 0 {name=CW6 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 600 2210 0 1 {name=l197 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 600 2270 0 1 {name=l198 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2240 0 0 {name=CW7 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 720 2210 0 1 {name=l199 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 720 2270 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {capa.sym} 840 2240 0 0 {name=CW8 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 840 2210 0 1 {name=l201 sig_type=std_logic lab=P}
 C {lab_pin.sym} 840 2270 0 1 {name=l202 sig_type=std_logic lab=VSS}
@@ -808,3 +752,4 @@ C {ipin.sym} -300 0 0 0 {name=p212 lab=VBN}
 C {iopin.sym} -300 20 0 0 {name=p213 lab=VBP}
 C {iopin.sym} -300 40 0 0 {name=p214 lab=VO}
 C {opin.sym} -300 60 0 0 {name=p215 lab=PGOOD}
+C {iopin.sym} -300 80 0 0 {name=p216 lab=DRV}

@@ -11,7 +11,8 @@ readyref ramp: VREF after a supply ramp, start-up cell alone
 * Supply and controls
 * -----------------------------------------------------------------------------
 * EN is tied to the supply, and KICK and FAST stay low, so only the start-up
-* cell brings the reference up, and VREF settles through RF.
+* cell brings the reference up, and VREF settles through RF (35 us), so it is
+* read 500 us after the ramp.
 vsup    supply  0      pwl(0 0 {tramp} {vdd})
 rsup    supply  vdd    1
 ren     vdd     en     10k
@@ -29,8 +30,8 @@ vload   vload   0      {vdd}
 xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(vref)
-.tran 0.2u {tramp + 200u}
-.meas tran vref_v avg v(vref) from={tramp + 190u} to={tramp + 200u}
+.tran 0.2u {tramp + 500u}
+.meas tran vref_v avg v(vref) from={tramp + 490u} to={tramp + 500u}
 
 * waveform for the datasheet plot (make plots)
 .control

@@ -106,3 +106,35 @@ or run that covers it. A run named as later is not built yet and stands in
      - The second stage has a short channel, W/L set for the load's gate
        voltage.
      - ``loop`` and ``wake`` benches at every corner
+
+2 Changes to the plan during design
+===================================
+
+Three changes to the plan's blocks and ports were made while the design was
+simulated. They were not put to a separate review. The table below gives the
+reason for each and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - readyref_core gains the port VFB, the top of its resistors, beside VO.
+       readyref_analog joins them.
+     - The loop bench needs a break point for double injection, and the core
+       holds the whole loop.
+     - ``loop`` bench at every corner
+   * - The start-up cell pulls DRIVE, the gate of the amplifier's output
+       device, instead of injecting current into VO. DRIVE is a port of
+       readyref_amp, readyref_core and readyref_start.
+     - An injection into VO pushed DRIVE above VDD through the Miller
+       capacitor, and start-up and amplifier fought for 7 us at ss_cold
+       (``doc/notes.rst``, 1.20).
+     - ``wake``, ``ramp`` and ``dc`` benches
+   * - PGOOD needs, besides a started bias and a regulated VO, a supply sense
+       that tracks the pfet_01v8 threshold.
+     - At low supply the bias PMOS starves and the VO sense reads a low VO
+       as high (``doc/notes.rst``, 1.21).
+     - ``wake`` bench, EN tied high through a 1 ms ramp, at every corner

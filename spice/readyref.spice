@@ -11,14 +11,16 @@
 xanalog VDD VSS EN KICK FAST VREF PGOOD readyref_analog
 
 * Input buffers
-xbuffer_clk   CLK   VSS VSS VDD VDD clk_buf   sky130_fd_sc_hd__buf_2
+* CLK reaches only the sequencer, so it goes straight to the bridge. A
+* transistor buffer on it made every clock edge an analog event and nearly
+* doubled the time of the wake bench.
 xbuffer_en    EN    VSS VSS VDD VDD en_buf    sky130_fd_sc_hd__buf_2
 xbuffer_pgood PGOOD VSS VSS VDD VDD pgood_buf sky130_fd_sc_hd__buf_2
 
 * Sequencer in d_cosim
 * The vector order follows the wrapper ports, most significant bit first,
 * so the input vector is {PGOOD, EN, CLK} and the output {READY, FAST, KICK}.
-abridge_in  [clk_buf en_buf pgood_buf] [clk_event en_event pgood_event] bridge_in
+abridge_in  [CLK en_buf pgood_buf] [clk_event en_event pgood_event] bridge_in
 asequencer  [pgood_event en_event clk_event] [ready_event fast_event kick_event] seqmodel
 abridge_out [kick_event fast_event ready_event] [kick_dac fast_dac ready_dac] bridge_out
 

@@ -203,7 +203,10 @@ bias unit before PGOOD can rise. PGOOD now rises at VDD = 1.51 V at tt,
 
 The sequencer counts from the later of EN and PGOOD. With READY at count 15
 the wake bench read 20.2 us at tt, above the 20 us limit. FAST now falls at
-count 12 and READY rises at count 13.
+count 12 and READY rises at count 13. With the start-up of 1.20 as well,
+the signoff run of signoff/readyref.toml in CI on 2026-12-25 (schematic)
+reads 15.2 to 16.2 us from EN to READY and at most 0.127% of VREF error at
+READY over the three corners.
 
 2 Tool failures
 ===============

@@ -83,6 +83,6 @@ The tests build everything from source, run the known-answer tests of the measur
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 286 s (2026-12-25, commit 3311a5c).
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 286 s on commit 3311a5c and 529 s on commit aac3a84 (both 2026-12-25, with the same figures), well under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make headroom` (the amplifier's saturation margins at tt and ss_cold) and `make plots` (the two plots in `doc/`).

@@ -76,7 +76,8 @@ or run that covers it. A run named as later is not built yet and stands in
      - 1 ms ramp with EN tied high at ff, 85 C: a MOS threshold on VDD trips
        near 1.1 V, so READY rises while VO is pinned near VDD.
      - high
-     - PGOOD senses that VO is regulated rather than the level of VDD.
+     - PGOOD needs a started bias, a regulated VO and a supply sense that
+       follows the bias PMOS threshold, not a fixed level of VDD.
      - ``wake`` bench, second case, at every corner
    * - R2.2
      - The tc and psrr_dc rows bind the extracted core, but the plan judged
@@ -110,7 +111,7 @@ or run that covers it. A run named as later is not built yet and stands in
 2 Changes to the plan during design
 ===================================
 
-Three changes to the plan's blocks and ports were made while the design was
+Four changes to the plan's blocks and ports were made while the design was
 simulated. They were not put to a separate review. The table below gives the
 reason for each and the bench that covers it.
 
@@ -138,3 +139,10 @@ reason for each and the bench that covers it.
      - At low supply the bias PMOS starves and the VO sense reads a low VO
        as high (``doc/notes.rst``, 1.21).
      - ``wake`` bench, EN tied high through a 1 ms ramp, at every corner
+   * - In spice/readyref.spice, CLK reaches the sequencer's bridge directly,
+       without a sky130_fd_sc_hd buffer. EN and PGOOD keep their buffers,
+       and KICK, FAST and READY still reach the analog through buffers.
+     - CLK drives nothing but the sequencer, and a transistor buffer on it
+       made every clock edge an analog event, which nearly doubled the
+       time of the wake bench.
+     - ``wake`` bench at every corner

@@ -343,7 +343,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 1210 0 1 {name=l401 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 20 1210 0 1 {name=l401 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} -20 1240 0 0 {name=l402 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 1270 0 1 {name=l403 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 20 1240 0 1 {name=l404 sig_type=std_logic lab=VSS}
@@ -752,4 +752,4 @@ C {ipin.sym} -300 0 0 0 {name=p212 lab=VBN}
 C {iopin.sym} -300 20 0 0 {name=p213 lab=VBP}
 C {iopin.sym} -300 40 0 0 {name=p214 lab=VO}
 C {opin.sym} -300 60 0 0 {name=p215 lab=PGOOD}
-C {iopin.sym} -300 80 0 0 {name=p216 lab=DRV}
+C {iopin.sym} -300 80 0 0 {name=p216 lab=DRIVE}

@@ -61,11 +61,11 @@ The TC and DC PSRR limits bind the extracted core; these schematic figures do no
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, 1.8 V, from the tc bench run by `make plots` (schematic).
+VREF against temperature at tt, 1.8 V, from the tc bench run by `make plots` on commit 3311a5c, 2026-12-25 (schematic).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
-VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` (schematic).
+VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on commit 3311a5c, 2026-12-25 (schematic).
 
 ## 3 Use
 
@@ -85,4 +85,4 @@ make test
 
 The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 286 s on commit 3311a5c and 529 s on commit aac3a84 (both 2026-12-25, with the same figures), well under the 30 minutes allowed.
 
-Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make headroom` (the amplifier's saturation margins at tt and ss_cold) and `make plots` (the two plots in `doc/`).
+Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make headroom` (the amplifier's saturation margins at tt and ss_cold) and `make plots` (the two plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox, which CI does not need).

@@ -13,8 +13,13 @@ JOBS       ?= $(shell nproc)
 XSCHEM_SETUP = set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 XSCHEM = mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists lvs-netlists sequencer test measure-test wake headroom plots clean
-all: netlists sequencer
+MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
+
+.PHONY: all netlists lvs-netlists sequencer layout test measure-test wake headroom plots clean
+.PHONY: crossings pgood-trip mismatch-cold layout-png
+all: netlists lvs-netlists sequencer layout
 
 # -----------------------------------------------------------------------------
 # Schematics and netlists
@@ -41,6 +46,20 @@ build/lvs/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; false)
 
 # -----------------------------------------------------------------------------
+# Layout of readyref_core
+# -----------------------------------------------------------------------------
+
+layout: build/layout/readyref_core.gds
+
+# Magic waits on its console after a script error, so stdin is closed and
+# the GDS is removed first and checked after.
+build/layout/readyref_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D) && rm -f $@
+	LAYOUT_OUT=$(@D) $(MAGIC) layout/readyref_core.tcl < /dev/null > $(@D)/magic.log 2>&1 || (cat $(@D)/magic.log; false)
+	@test -f $@ || (grep -i error $(@D)/magic.log; echo "magic wrote no $@"; false)
+	@grep '^readyref_core:' $(@D)/magic.log
+
+# -----------------------------------------------------------------------------
 # Sequencer model for d_cosim
 # -----------------------------------------------------------------------------
 
@@ -62,14 +81,36 @@ measure-test:
 	tclsh tests/measure_test.tcl
 
 test: all measure-test
+	signoff run -j $(JOBS) signoff/readyref_core.toml
 	signoff run -j $(JOBS) signoff/readyref.toml
 
 # The main job: the wake-up at the typical corner through the sequencer
 wake: all
 	signoff sim -j 1 signoff/readyref.toml wake --corner tt
 
+# The margins are read from device names, which only the schematic keeps.
 headroom: all
-	signoff sim -j 2 --out build/headroom signoff/readyref.toml headroom --corner tt,ss_cold
+	signoff sim -j 2 --schematic --out build/headroom signoff/readyref.toml headroom --corner tt,ss_cold
+
+# -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+# Results are kept in doc/notes.rst, failures too.
+
+crossings: all
+	signoff sim -j $(JOBS) --samples 0 --out build/crossings benches/crossings.toml \
+	    dc loop psrr ramp idd pgood wake --corner $(CROSSINGS)
+
+pgood-trip: all
+	signoff sim -j $(JOBS) --out build/pgood-trip benches/crossings.toml pgood --corner ff_cold_low
+
+mismatch-cold: all
+	signoff sim -j $(JOBS) --samples 100 --out build/mismatch-cold signoff/readyref.toml dc --corner ss_cold
+
+# The layout plot is committed; KLayout draws it in batch.
+layout-png: layout
+	klayout -b -r scripts/layout_png.py -rd gds=build/layout/readyref_core.gds \
+	    -rd png=doc/readyref_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # The plots are committed; gnuplot draws them.
 plots: all

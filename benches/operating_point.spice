@@ -7,5 +7,5 @@
 * still compare the result with a settled transient.
 .nodeset v(vo)=1.227 v(xdut.vbn)=0.566 v(xdut.vbp)=0.734
 .nodeset v(xdut.xcore.va)=0.690 v(xdut.xcore.vb)=0.690 v(xdut.vraw)=0.752
-.nodeset v(xdut.xcore.x1.drive)=0.968 v(xdut.xcore.x1.mirror)=0.968
+.nodeset v(xdut.drive)=0.968 v(xdut.xcore.x1.mirror)=0.968
 .nodeset v(xdut.xcore.x1.tail)=0.338 v(xdut.xcore.x1.casc)=1.032

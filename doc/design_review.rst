@@ -10,7 +10,9 @@ readyref design review
 ==========
 
 The plan was reviewed before design work, by reading and hand calculation,
-and a second reading followed. The table below gives each finding with its
+and a second reading followed (R2). The landed first circuit was then
+reviewed by reading its netlists and by simulating it at crossings of the
+ranges (R3). The table below gives each finding with its
 failing case, its severity, the fix that went into the design, and the bench
 or run that covers it. A run named as later is not built yet and stands in
 ``signoff/pending``.
@@ -107,13 +109,50 @@ or run that covers it. A run named as later is not built yet and stands in
      - The second stage has a short channel, W/L set for the load's gate
        voltage.
      - ``loop`` and ``wake`` benches at every corner
+   * - R3.1
+     - ss, 1.62 V, 85 C: the supply sense of readyref_start (MU1, 0.5/12)
+       sits low after start-up, so PGOOD and READY never rise. Elsewhere it
+       trips 50 mV below 1.62 V with about 19 mV of mismatch sigma and no
+       hysteresis, and a dip near the trip clears READY at once.
+     - high
+     - MU1 is 0.6/8 and MU3 adds hysteresis once the sense reads good. The
+       supply condition rises at 1.35 to 1.39 V and falls 67 to 88 mV lower
+       at tt and the four process and temperature extremes. The VO headroom
+       sense (ME, now 24/1) guards the amplifier. Once READY is high, a low
+       PGOOD acts only through the synchroniser and needs two low samples
+       in a row.
+     - Rows wake_time_low_supply and wake_error_low_supply (1.62 V, -40 and
+       85 C, every corner), row dip_ready, ``pgood`` bench, and
+       ``make pgood-trip`` (100 samples, ``doc/notes.rst``)
+   * - R3.2
+     - benches/operating_point.spice sets a nodeset on a net that became a
+       port, so it steers nothing.
+     - low
+     - The nodeset names xdut.drive.
+     - ``psrr`` and ``loop`` benches (op_error_mv)
+   * - R3.3
+     - Notes item 1.20 gives the DRIVE pull as one bias unit, two with
+       KICK, against two and four in the netlist.
+     - low
+     - The note gives two and four units.
+     - Reading of ``doc/notes.rst`` against the netlist
+   * - R3.4
+     - The sequencer's output bridge drives 1.8 V at every supply, 0.18 V
+       above the buffers' rail at 1.62 V.
+     - low
+     - The bridge drives the deck's vdd.
+     - ``wake`` bench at every corner
 
 2 Changes to the plan during design
 ===================================
 
 Four changes to the plan's blocks and ports were made while the design was
-simulated. They were not put to a separate review. The table below gives the
-reason for each and the bench that covers it.
+simulated. The review of the first circuit covered all four, by reading the
+netlists and by simulation, and found them sound (the VFB break point gives
+the exact loop gain, the DRIVE pull releases between 0.84 V and 0.88 V and
+helps the amplifier below the final VO, and the unbuffered CLK cannot
+change a count). The table below gives the reason for each and the bench
+that covers it.
 
 .. list-table::
    :header-rows: 1

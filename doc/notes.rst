@@ -179,8 +179,8 @@ the injection released near 1.1 V, the 3 uA sink pulled VO back to 0.3 V
 and the cycle repeated every 0.9 us for about 7 us, while the mirror node
 drained from VDD. PGOOD then came 6.9 us after EN at ss_cold (4.0 us at tt),
 and the wake bench at tt read 20.2 us from EN to READY. The start-up now
-pulls DRIVE down by one IB (two with KICK) while VO is below the release
-level, so the Miller capacitor limits the rise of VO and the amplifier
+pulls DRIVE down by two bias units (four with KICK) while VO is below the
+release level, so the Miller capacitor limits the rise of VO and the amplifier
 takes over from a gate near its operating point. In a wake from power-down
 run on the analog top level alone, PGOOD comes 1.5 us after EN at tt,
 2.1 us at ss_cold and 0.7 us at ff_hot, and VREF is within 0.25% of its
@@ -207,6 +207,76 @@ count 12 and READY rises at count 13. With the start-up of 1.20 as well,
 the signoff run of signoff/readyref.toml in CI on 2026-12-25 (schematic)
 reads 15.2 to 16.2 us from EN to READY and at most 0.127% of VREF error at
 READY over the three corners.
+
+1.23 PGOOD supply sense near the top of its range
+-------------------------------------------------
+
+The review of the first circuit found the supply sense of readyref_start
+low after start-up at ss, 1.62 V, 85 C, so READY never rose. MU1 was a
+pfet_01v8 of 0.5/12 with its gate at VSS, so it needed an overdrive of
+about 0.5 V on top of the bias PMOS threshold, and that overdrive grows
+with temperature. On a slow supply ramp (``pgood`` bench, schematic) it
+tripped at 1.47 V (ss, -40 C) to 1.57 V (ff, 85 C), with no hysteresis.
+MU1 is now 0.6/8, and MU3 (0.42/16, gate on UB) adds pull-up current once
+the sense reads good. The supply condition rises at 1.35 to 1.39 V and
+falls 67 to 88 mV lower at tt and at ss and ff at -40 C and 85 C.
+
+1.24 VO headroom sense blind at ss_cold
+---------------------------------------
+
+Once the supply sense tripped lower, the ``pgood`` bench at ss_cold raised
+PGOOD at VDD = 1.34 V with VO at 1.15 V, 6% low. The VO headroom sense
+(ME, 4/2) trips below 0.15 V of headroom there, while VO already sags
+when VDD - VO falls below about 0.22 V, so VO and VDD fell together and
+the sense never tripped. ME is now 24/1, twelve times the bias PMOS per
+unit current, for a trip at 0.24 V of headroom at ss, -40 C and 0.32 V at
+ss, 85 C. PGOOD now rises at 1.46 to 1.54 V with VO within 0.1% of its
+final value.
+
+A sense of DRIVE against a copy of the output device was tried first and
+dropped. At ss_cold the first stage runs out of room before the output
+device's gate voltage moves, so the copy never tripped, and at low supply
+it read good again.
+
+1.25 VO overshoot at wake-up
+----------------------------
+
+With the sense of 1.24, the wake bench at ss, 1.62 V, 85 C read 23.2 us
+from EN to READY. VO overshot to 1.45 V about 3.5 us after EN, the headroom
+sense tripped, and PGOOD fell and restarted the count, rising for good only
+9.2 us after EN. The start-up cell of the first circuit gave 21.3 us in the
+same run. The overshoot came from the mirror gate of the amplifier, eight
+load devices of 2.5/20 with about 2.5 pF, which starts at VDD after
+power-down and has to slew 0.85 V at half the tail current before the
+output side of the mirror can pull DRIVE back up. Weaker DRIVE pulls in the
+start-up cell did not help. The load units are now 2.5/10, which halves the
+gate and the voltage it has to slew. In the same run PGOOD then rises
+1.5 us after EN and stays high, and READY rises after 16.3 us. The load's
+area per device halves (100 um2), so its share of the offset grows by
+about 1.4 times.
+
+These runs were probe decks derived from the wake bench at ss, 1.62 V,
+85 C, on the schematic, shortened to a wake from power-down. They are not
+kept.
+
+1.26 Globals shared by the layout scripts
+-----------------------------------------
+
+The three region scripts of the core layout run code at namespace level,
+where a plain ``set`` of a name that exists in the global namespace writes
+the global. In readyref_amp.tcl, ``set pins`` wiped the pin table that the
+other two scripts had filled. It is now declared with ``variable``, and
+layout/readyref_core.tcl keeps no globals of its own while the scripts are
+sourced.
+
+1.27 Resistor implant lost in the GDS
+-------------------------------------
+
+When the region cells were first drawn, a GDS written after ``drc check``
+in Magic's full rules, or with resistor units that overlap, lost the URPM
+layer, and every res_xhigh_po unit read back as res_generic_po in LVS. The
+units are spaced by their full extent, and the layout script writes the GDS
+without running DRC, which signoff runs on the GDS itself.
 
 2 Tool failures
 ===============

@@ -23,7 +23,7 @@ module readyref_sequencer #(
   localparam logic [WIDTH-1:0] COUNT_END  = WIDTH'(READY_COUNT);
 
   logic             raw_reset_n;
-  logic [1:0]       sync;
+  logic [1:0]       pgood_sync;
   logic             reset_n;
   logic [WIDTH-1:0] count;
   logic             kick_done;
@@ -31,15 +31,20 @@ module readyref_sequencer #(
   logic             ready_reg;
 
   // Reset synchroniser
-  // The raw reset also clears flops that powered up set while EN was
-  // tied high, because PGOOD stays low until the supply and bias are up.
-  assign raw_reset_n = EN & PGOOD;
+  // Until READY first rises, a low PGOOD clears every flop at once, which
+  // also clears flops that powered up set while EN was tied high. Once
+  // READY is high PGOOD is only sampled, and reset needs two low samples
+  // in a row, so a runt shorter than a clock never clears READY.
+  assign raw_reset_n = EN & (PGOOD | ready_reg);
 
   always_ff @(posedge CLK or negedge raw_reset_n)
-    if (!raw_reset_n) sync <= 2'b00;
-    else              sync <= {sync[0], 1'b1};
-
-  assign reset_n = sync[1];
+    if (!raw_reset_n) begin
+      pgood_sync <= 2'b00;
+      reset_n    <= 1'b0;
+    end else begin
+      pgood_sync <= {pgood_sync[0], PGOOD};
+      reset_n    <= |pgood_sync;
+    end
 
   // Wake-up counter
   always_ff @(posedge CLK or negedge reset_n)

@@ -17,18 +17,18 @@ set devices [file dirname [file dirname [auto_execok xschem]]]/share/xschem/xsch
 # One res_xhigh_po unit (5.73 um by 25.8 um, about 9.1 kOhm) serves every
 # matched resistor. R2 sits at 39.5 units, half way between the zero-slope
 # ratio in ngspice (10) and the one on silicon, where the body's tc1 adds
-# about VT tc1 to the slope of VEB.
+# about VT tc1 to the slope of VEB. The half unit is two whole units in
+# parallel, so the layout draws one unit shape throughout.
 
 set unit_w       5.73
 set unit_l       25.8
-set half_l       12.9
 set r1_units     4
 set r2_units     39
-set r2_halves    1
+set r2_pairs     1
 set r3_units     19
 set r4_units     28
-set r5_halves    4
-set res_dummies  8
+set r5_units     2
+set res_dummies  10
 set q2_units     8
 set pnp_dummies  16
 
@@ -95,16 +95,24 @@ proc wire_load {name x y net farads} {
     place capa.sym $x $y "name=$name value=$farads lvs_ignore=open" [list p $net m VSS]
 }
 
-# A string of units from top to bottom, inner nodes NAME_1 and on
-proc chain {name x y top bottom lengths note} {
-    set count [llength $lengths]
+# A string of units from top to bottom, inner nodes NAME_1 and on. An
+# element "pair" is two units in parallel, half a unit in all.
+proc chain {name x y top bottom elements note} {
+    global unit_l
+    set count [llength $elements]
     set upper $top
     set index 0
-    foreach length $lengths {
+    foreach element $elements {
         incr index
         set lower [expr {$index == $count ? $bottom : "N${name}_$index"}]
-        resistor "R${name}_$index" [expr {$x + 60 * ($index - 1)}] $y $upper $lower $length \
-            [expr {$index == 1 ? $note : ""}]
+        set xi [expr {$x + 60 * ($index - 1)}]
+        set text [expr {$index == 1 ? $note : ""}]
+        if {$element eq "pair"} {
+            resistor "R${name}_${index}a" $xi $y $upper $lower $unit_l $text
+            resistor "R${name}_${index}b" $xi [expr {$y + 70}] $upper $lower $unit_l ""
+        } else {
+            resistor "R${name}_$index" $xi $y $upper $lower $unit_l $text
+        }
         set upper $lower
     }
 }
@@ -148,16 +156,16 @@ for {set i 1} {$i <= $pnp_dummies} {incr i} {
 }
 
 # PTAT resistors
-chain 1  0 300 VB VE2 [repeat $r1_units $unit_l] "R1 4 units, 1.5 uA at 27 C"
-chain 2A 0 450 VFB VA [concat [repeat $r2_units $unit_l] [repeat $r2_halves $half_l]] \
+chain 1  0 300 VB VE2 [repeat $r1_units unit] "R1 4 units, 1.5 uA at 27 C"
+chain 2A 0 450 VFB VA [concat [repeat $r2_units unit] [repeat $r2_pairs pair]] \
     "R2A 39.5 units, R2/R1 = 9.875"
-chain 2B 0 600 VFB VB [concat [repeat $r2_units $unit_l] [repeat $r2_halves $half_l]] \
+chain 2B 0 600 VFB VB [concat [repeat $r2_units unit] [repeat $r2_pairs pair]] \
     "R2B matches R2A"
 
 # output divider
-chain 3 0 750 VFB VRAW [repeat $r3_units $unit_l] "R3 19 units, divider top"
-chain 4 0 900 VRAW N45 [repeat $r4_units $unit_l] "R4 28 units"
-chain 5 0 1050 N45 VSS [repeat $r5_halves $half_l] "R5 in half units, fine centring of VREF"
+chain 3 0 750 VFB VRAW [repeat $r3_units unit] "R3 19 units, divider top"
+chain 4 0 900 VRAW N45 [repeat $r4_units unit] "R4 28 units"
+chain 5 0 1050 N45 VSS [repeat $r5_units unit] "R5 2 units"
 
 for {set i 1} {$i <= $res_dummies} {incr i} {
     resistor RD_$i [expr {60 * ($i - 1)}] 1200 VSS VSS $unit_l [expr {$i == 1 ? "array end dummies" : ""}]

@@ -30,7 +30,9 @@ abridge_out [kick_event fast_event ready_event] [kick_dac fast_dac ready_dac] br
 * behind the co-simulation time at every output change.
 .model seqmodel   d_cosim    simulation="$ROOT/build/verilator/readyref_sequencer.so"
 +                            delay=500p
-.model bridge_out dac_bridge out_low=0 out_high=1.8
+* The bridge drives the deck's supply level, so the buffers never see an
+* input above their own rail.
+.model bridge_out dac_bridge out_low=0 out_high={vdd}
 +                            t_rise=100p t_fall=100p
 
 * Output buffers

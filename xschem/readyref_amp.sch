@@ -252,11 +252,11 @@ C {lab_pin.sym} 140 340 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 180 370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 180 340 0 1 {name=l64 lab=VSS}
 T {mirror load} 0 -560 0 0 0.3 0.3 {}
-T {Each device is 2 x 2 units of 2.5/20, so 5/40 and 200 um2.
-Overdrive near 0.4 V at tt. The kit bins stop at L = 20 um,
-so units are stacked and the upper unit runs in the linear region.} 0 -530 0 0 0.2 0.2 {}
+T {Each device is 2 x 2 units of 2.5/10, so 5/20 and 100 um2.
+Stacked so the upper unit runs in the linear region. Units of
+L = 20 um left a 2.5 pF gate that slewed for 8 us at wake-up.} 0 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -440 0 0 {name=MLD_1
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -270,7 +270,7 @@ C {lab_pin.sym} 20 -440 0 0 {name=l66 lab=MIRROR}
 C {lab_pin.sym} 60 -410 0 1 {name=l67 lab=MIRROR_MID}
 C {lab_pin.sym} 60 -440 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -350 0 0 {name=MLD_3
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -284,7 +284,7 @@ C {lab_pin.sym} 20 -350 0 0 {name=l70 lab=MIRROR}
 C {lab_pin.sym} 60 -320 0 1 {name=l71 lab=MIRROR}
 C {lab_pin.sym} 60 -350 0 1 {name=l72 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -440 0 0 {name=MLD_2
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -298,7 +298,7 @@ C {lab_pin.sym} 140 -440 0 0 {name=l74 lab=MIRROR}
 C {lab_pin.sym} 180 -410 0 1 {name=l75 lab=MIRROR_MID}
 C {lab_pin.sym} 180 -440 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -350 0 0 {name=MLD_4
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -312,7 +312,7 @@ C {lab_pin.sym} 140 -350 0 0 {name=l78 lab=MIRROR}
 C {lab_pin.sym} 180 -320 0 1 {name=l79 lab=MIRROR}
 C {lab_pin.sym} 180 -350 0 1 {name=l80 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -260 0 0 {name=MLO_1
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -326,7 +326,7 @@ C {lab_pin.sym} 20 -260 0 0 {name=l82 lab=MIRROR}
 C {lab_pin.sym} 60 -230 0 1 {name=l83 lab=DRIVE_MID}
 C {lab_pin.sym} 60 -260 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -170 0 0 {name=MLO_3
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -340,7 +340,7 @@ C {lab_pin.sym} 20 -170 0 0 {name=l86 lab=MIRROR}
 C {lab_pin.sym} 60 -140 0 1 {name=l87 lab=DRIVE}
 C {lab_pin.sym} 60 -170 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -260 0 0 {name=MLO_2
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -354,7 +354,7 @@ C {lab_pin.sym} 140 -260 0 0 {name=l90 lab=MIRROR}
 C {lab_pin.sym} 180 -230 0 1 {name=l91 lab=DRIVE_MID}
 C {lab_pin.sym} 180 -260 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -170 0 0 {name=MLO_4
-W=2.5 L=20 nf=1 mult=1
+W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

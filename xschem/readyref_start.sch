@@ -422,7 +422,7 @@ C {lab_pin.sym} 1320 1240 0 1 {name=l424 sig_type=std_logic lab=VSS}
 T {KICK adds two more units} 820 1280 0 0 0.2 0.2 {}
 T {VO headroom sense} -40 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=ME
-W=4 L=2 nf=1 mult=1
+W=24 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -435,7 +435,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l129 sig_type=std_logic lab=VO}
 C {lab_pin.sym} -20 1400 0 0 {name=l130 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1430 0 1 {name=l131 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 1400 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {VBP replica from VO, on once VO nears VDD} 40 1440 0 0 0.2 0.2 {}
+T {VBP replica from VO, 12x the bias PMOS per current} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1400 0 0 {name=MPS
 W=0.42 L=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,7 +450,7 @@ C {lab_pin.sym} 280 1370 0 1 {name=l133 sig_type=std_logic lab=P}
 C {lab_pin.sym} 240 1400 0 0 {name=l134 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 280 1430 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1400 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {trip at 0.15 to 0.21 V headroom} 300 1440 0 0 0.2 0.2 {}
+T {IB / 76} 300 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MPEN
 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -632,7 +632,7 @@ of VDD. Below that the bias PMOS starves, T reads a low VO as high, and
 PGOOD could rise with VO far from regulation. MU1 is the same device type
 as the bias PMOS, so the trip follows its threshold over the corners.} 0 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2060 0 0 {name=MU1
-W=0.5 L=12 nf=1 mult=1
+W=0.6 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -645,6 +645,21 @@ C {lab_pin.sym} 20 2030 0 1 {name=l301 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2060 0 0 {name=l302 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2090 0 1 {name=l303 sig_type=std_logic lab=U}
 C {lab_pin.sym} 20 2060 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2060 0 0 {name=MU3
+W=0.42 L=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 2030 0 1 {name=l330 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 2060 0 0 {name=l331 sig_type=std_logic lab=UB}
+C {lab_pin.sym} 1580 2090 0 1 {name=l332 sig_type=std_logic lab=U}
+C {lab_pin.sym} 1580 2060 0 1 {name=l333 sig_type=std_logic lab=VDD}
+T {hysteresis, on once good} 1580 2100 0 0 0.2 0.2 {}
 T {weak, gate at VSS} 20 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2060 0 0 {name=MU2
 W=4 L=2 nf=1 mult=1

@@ -10,7 +10,8 @@ readyref design notes
 =================
 
 Each failure met during design is kept here with its cause and its fix.
-Every figure is from a schematic simulation. Items 1.2 to 1.8 and 1.10 to
+Every figure in items 1.1 to 1.25 is from a schematic simulation.
+Items 1.2 to 1.8 and 1.10 to
 1.17 come from block runs made while the cells were designed, outside the
 project's benches: the amplifier, bias and start-up cells alone, with ideal
 sources and kit resistors standing in for their neighbours. Items 1.20 and
@@ -297,3 +298,14 @@ behind at every change, so the delay is 500 ps. Two co-simulated sequencers
 in one ngspice run share the Verilator model's state and crashed ngspice with
 a segmentation fault, so the wake bench runs its two cases on one macro, one
 after the other.
+
+2.3 A row of kind analog judges drawn blocks only
+-------------------------------------------------
+
+The first configuration of the drawn core ran the macro's tc bench, which
+also holds the bias, start-up and filter schematics, and signoff failed the
+row tc_extracted because those blocks have no layout. The row now runs
+benches/tc_core.sp, which holds the extracted core alone with kit devices
+in place of the bias and start-up cells. The macro's own tc and psrr rows in
+signoff/readyref.toml still simulate the extracted core inside the whole
+analog top level.

@@ -25,6 +25,7 @@ The sources are laid out as follows.
 | Block | Source |
 |---|---|
 | readyref_core (PNPs, resistors, amplifier) | `xschem/readyref_core.sch`, typed out by `scripts/readyref_core_sch.tcl` |
+| readyref_core layout | `layout/readyref_core.tcl`, with the regions `layout/readyref_core_pnp.tcl`, `layout/readyref_core_res.tcl` and `layout/readyref_amp.tcl` |
 | readyref_amp | `xschem/readyref_amp.sch` |
 | readyref_bias | `xschem/readyref_bias.sch` |
 | readyref_start | `xschem/readyref_start.sch` |
@@ -33,7 +34,7 @@ The sources are laid out as follows.
 | readyref (with the sequencer in d_cosim) | `spice/readyref.spice` |
 | readyref_sequencer | `rtl/readyref_sequencer.sv` |
 | Benches | `benches/*.sp` |
-| Sign-off configuration | `signoff/readyref.toml` |
+| Sign-off configurations | `signoff/readyref.toml` (every row, core extracted), `signoff/readyref_core.toml` (the drawn core) |
 
 ## 2 Results
 

@@ -36,19 +36,19 @@ meas tran t_fall when pgood_margin=0 fall=1 td=1.2m
 meas tran t_supply_rise when supply_margin=0 rise=last td=0.1m
 meas tran t_supply_fall when supply_margin=0 fall=1 td=1.2m
 let bias_vgs_wave = v(vdd) - v(xdut.xsplit.vbp)
-meas tran bias_vgs find bias_vgs_wave at=1.1m
-meas tran rise_v find v(vdd) at=t_rise
-meas tran fall_v find v(vdd) at=t_fall
-meas tran supply_rise_v find v(vdd) at=t_supply_rise
-meas tran supply_fall_v find v(vdd) at=t_supply_fall
-let hysteresis_mv = 1000 * (rise_v - fall_v)
-let supply_hysteresis_mv = 1000 * (supply_rise_v - supply_fall_v)
-echo "bias_vgs_v = $&bias_vgs"
-echo "rise_v = $&rise_v"
-echo "fall_v = $&fall_v"
+meas tran vgs_at_top find bias_vgs_wave at=1.1m
+meas tran vdd_at_rise find v(vdd) at=t_rise
+meas tran vdd_at_fall find v(vdd) at=t_fall
+meas tran vdd_at_supply_rise find v(vdd) at=t_supply_rise
+meas tran vdd_at_supply_fall find v(vdd) at=t_supply_fall
+let hysteresis_mv = 1000 * (vdd_at_rise - vdd_at_fall)
+let supply_hysteresis_mv = 1000 * (vdd_at_supply_rise - vdd_at_supply_fall)
+echo "bias_vgs_v = $&vgs_at_top"
+echo "rise_v = $&vdd_at_rise"
+echo "fall_v = $&vdd_at_fall"
 echo "hysteresis_mv = $&hysteresis_mv"
-echo "supply_rise_v = $&supply_rise_v"
-echo "supply_fall_v = $&supply_fall_v"
+echo "supply_rise_v = $&vdd_at_supply_rise"
+echo "supply_fall_v = $&vdd_at_supply_fall"
 echo "supply_hysteresis_mv = $&supply_hysteresis_mv"
 .endc
 .end

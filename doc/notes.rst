@@ -10,14 +10,14 @@ readyref design notes
 =================
 
 Each failure met during design is kept here with its cause and its fix.
-Every figure in items 1.1 to 1.25 is from a schematic simulation.
-Items 1.2 to 1.8 and 1.10 to
-1.17 come from block runs made while the cells were designed, outside the
-project's benches: the amplifier, bias and start-up cells alone, with ideal
-sources and kit resistors standing in for their neighbours. Items 1.20 and
-1.21 come from runs of the analog top level outside the benches, with the
-supply and controls of the idd and ramp benches. Those decks are not kept.
-The other items name the project bench that showed them.
+Every figure in items 1.1 to 1.25 is from a schematic simulation. Items 1.2
+to 1.8 and 1.10 to 1.17 come from block runs made while the cells were
+designed, outside the project's benches: the amplifier, bias and start-up
+cells alone, with ideal sources and kit resistors standing in for their
+neighbours. Items 1.20 and 1.21 come from runs of the analog top level
+outside the benches, with the supply and controls of the idd and ramp
+benches. Those decks are not kept. The other items name the project bench
+that showed them.
 
 1.1 Kit PNP ignores mult
 ------------------------
@@ -278,6 +278,22 @@ in Magic's full rules, or with resistor units that overlap, lost the URPM
 layer, and every res_xhigh_po unit read back as res_generic_po in LVS. The
 units are spaced by their full extent, and the layout script writes the GDS
 without running DRC, which signoff runs on the GDS itself.
+
+1.28 Wake-up at a crossing of slow transistors and low resistors
+----------------------------------------------------------------
+
+The crossings of 3.1 found EN to READY at 20.2 us at ss with low resistors,
+1.62 V, 85 C, and 19.2 us at ff, 1.62 V, 85 C, with the core extracted. VO
+overshoots to 1.46 V after the start-up releases DRIVE and comes back
+slowly, because a 0.2 V error at VO reaches the input pair as only about
+19 mV (feedback factor 0.083), which steers a fifth of the tail in weak
+inversion. The headroom sense holds PGOOD low until VO is back, 6.1 us
+after EN. A faster T sense (cascode between T and its VO stack, a smaller
+MI1) and weaker DRIVE pulls were tried on probe decks and did not shorten
+it. The sequencer now drops FAST at count 10 and raises READY at count 11,
+two counts earlier. VRAW is settled within 0.01% by then at every corner
+and crossing of the probe decks, and EN to READY falls to 18.3 us at the
+crossing and to 14.3 us at tt.
 
 2 Tool failures
 ===============

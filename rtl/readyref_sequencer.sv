@@ -4,8 +4,8 @@
 
 module readyref_sequencer #(
   parameter int KICK_COUNT  = 3,
-  parameter int FAST_COUNT  = 12,
-  parameter int READY_COUNT = 13
+  parameter int FAST_COUNT  = 10,
+  parameter int READY_COUNT = 11
 ) (
   input  logic CLK,
   input  logic EN,

@@ -369,8 +369,8 @@ C {lab_pin.sym} 180 -140 0 1 {name=l95 lab=DRIVE}
 C {lab_pin.sym} 180 -170 0 1 {name=l96 lab=VDD}
 T {second stage} 600 -560 0 0 0.3 0.3 {}
 T {5.4/2 sets the gate voltage of the load at 18 times
-the load current, zero systematic offset at tt.
-Gate about 0.1 pF, against 18 pF at the load length.} 600 -530 0 0 0.2 0.2 {}
+the load current, under 0.1 mV systematic offset at tt.
+Gate about 0.1 pF, against 9 pF at the load length.} 600 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -440 0 0 {name=MOUT
 W=5.4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -435,7 +435,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l129 sig_type=std_logic lab=VO}
 C {lab_pin.sym} -20 1400 0 0 {name=l130 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1430 0 1 {name=l131 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 1400 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {VBP replica from VO, 12x the bias PMOS per current} 40 1440 0 0 0.2 0.2 {}
+T {VBP replica from VO, 12x the bias PMOS W/L} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1400 0 0 {name=MPS
 W=0.42 L=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,7 +450,7 @@ C {lab_pin.sym} 280 1370 0 1 {name=l133 sig_type=std_logic lab=P}
 C {lab_pin.sym} 240 1400 0 0 {name=l134 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 280 1430 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1400 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {IB / 76} 300 1440 0 0 0.2 0.2 {}
+T {IB / 76, trip at 0.24 to 0.32 V of headroom} 300 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MPEN
 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,10 +627,11 @@ C {lab_pin.sym} -20 1960 0 0 {name=l184 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 20 1990 0 1 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1960 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {supply sense} 0 1900 0 0 0.3 0.3 {}
-T {U stays low until MU1, with its gate at VSS, carries IB, near 1.3 to 1.4 V
+T {U stays low until MU1, with its gate at VSS, carries IB, at 1.30 to 1.45 V
 of VDD. Below that the bias PMOS starves, T reads a low VO as high, and
-PGOOD could rise with VO far from regulation. MU1 is the same device type
-as the bias PMOS, so the trip follows its threshold over the corners.} 0 1930 0 0 0.2 0.2 {}
+PGOOD could rise with VO far from regulation. Once U is high, MU3 adds
+about half again, so U falls 60 to 90 mV lower. The VO headroom sense,
+not this one, guards the amplifier.} 0 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2060 0 0 {name=MU1
 W=0.6 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -660,7 +661,7 @@ C {lab_pin.sym} 1540 2060 0 0 {name=l331 sig_type=std_logic lab=UB}
 C {lab_pin.sym} 1580 2090 0 1 {name=l332 sig_type=std_logic lab=U}
 C {lab_pin.sym} 1580 2060 0 1 {name=l333 sig_type=std_logic lab=VDD}
 T {hysteresis, on once good} 1580 2100 0 0 0.2 0.2 {}
-T {weak, gate at VSS} 20 2100 0 0 0.2 0.2 {}
+T {gate at VSS, trip well below 1.62 V} 20 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2060 0 0 {name=MU2
 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

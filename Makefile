@@ -102,7 +102,7 @@ crossings: all
 	    dc loop psrr ramp idd pgood wake --corner $(CROSSINGS)
 
 pgood-trip: all
-	signoff sim -j $(JOBS) --out build/pgood-trip benches/crossings.toml pgood --corner ff_cold_low
+	signoff sim -j $(JOBS) --out build/pgood-trip benches/crossings.toml pgood --corner ss_rlow_hot
 
 mismatch-cold: all
 	signoff sim -j $(JOBS) --samples 100 --out build/mismatch-cold signoff/readyref.toml dc --corner ss_cold

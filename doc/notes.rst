@@ -325,3 +325,187 @@ benches/tc_core.sp, which holds the extracted core alone with kit devices
 in place of the bias and start-up cells. The macro's own tc and psrr rows in
 signoff/readyref.toml still simulate the extracted core inside the whole
 analog top level.
+
+3 Records outside CI
+====================
+
+3.1 Crossings
+-------------
+
+``make crossings`` runs the short benches once at crossings of the
+specification's ranges that the three sign-off corners leave out. The table
+below gives the results, from ``signoff sim`` on benches/crossings.toml with
+the core extracted and the other blocks as schematics. The wake-up figures
+are from the rerun after the count change of 1.28, and the first run's
+misses are given after the table. Every other figure is from the first run.
+Supply is 1.62 V except at ff with high resistors (1.98 V), and each wake
+bench also ran at 1.62 V at -40 C and 85 C for the same process and
+resistor corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 8 9 8 10 10 12 12 10
+
+   * - Crossing
+     - VREF (mV)
+     - PM (deg)
+     - PSRR DC, 100 kHz (dB)
+     - IDD (uA)
+     - Power-down (nA)
+     - PGOOD rise, fall (V)
+     - Supply condition rise, fall (V)
+     - EN to READY (us)
+     - Error at READY (%)
+   * - ss, -40 C, R high
+     - 749.9
+     - 83.4
+     - 67.6, 36.2
+     - 8.9
+     - 0.08
+     - 1.463, 1.438
+     - 1.379, 1.309
+     - 14.2
+     - 0.087
+   * - ss, 85 C, R high
+     - 750.6
+     - 83.2
+     - 64.5, 36.1
+     - 12.2
+     - 0.57
+     - 1.543, 1.519
+     - 1.353, 1.280
+     - 14.2
+     - 0.148
+   * - ff, 85 C, R low
+     - 749.7
+     - 78.5
+     - 59.4, 35.4
+     - 16.6
+     - 5.6
+     - 1.533, 1.518
+     - 1.385, 1.296
+     - 17.2
+     - 0.127
+   * - ff, -40 C, R low
+     - 748.8
+     - 77.4
+     - 67.8, 36.1
+     - 12.1
+     - 0.08
+     - 1.454, 1.438
+     - 1.394, 1.327
+     - 14.2
+     - 0.102
+   * - ss, -40 C, R low
+     - 749.4
+     - 78.2
+     - 61.9, 36.4
+     - 12.0
+     - 0.08
+     - 1.455, 1.433
+     - 1.437, 1.362
+     - 17.2
+     - 0.336
+   * - ss, 85 C, R low
+     - 750.4
+     - 78.7
+     - 59.5, 35.8
+     - 16.5
+     - 0.57
+     - 1.548, 1.529
+     - 1.445, 1.359
+     - 18.2
+     - 0.101
+   * - ff, -40 C, R high, 1.98 V
+     - 749.3
+     - 82.4
+     - 81.8, 36.4
+     - 9.3
+     - 0.14
+     - 1.456, 1.432
+     - 1.341, 1.281
+     - 15.2
+     - 0.200
+   * - ff, 85 C, R high, 1.98 V
+     - 750.0
+     - 82.0
+     - 78.6, 36.6
+     - 12.6
+     - 6.1
+     - 1.530, 1.506
+     - 1.298, 1.223
+     - 15.2
+     - 0.213
+
+At ff with high resistors and 1.62 V, EN to READY was 14.2 us at -40 C and
+85 C, with at most 0.18% of error at READY. VREF after the 1 us and 1 ms
+ramps of the ramp bench lay within 0.1 mV of the dc figure at every
+crossing. Every row of the specification that these
+benches carry was met, except in the first run, with READY at count 13:
+EN to READY was 20.2 us at ss, 85 C, low resistors, 1.62 V (row wake_time,
+and wake_time_low_supply at ss, -40 C and 85 C, low resistors), and 19.2 us
+at ff, 85 C, low resistors and at ss, -40 C, low resistors. Item 1.28 gives
+the cause and the fix. The error at READY is the larger of the ramp case
+and the wake from power-down, and the ramp case gives it everywhere.
+
+3.2 Mismatch from zero at ss_cold
+---------------------------------
+
+``make mismatch-cold`` runs the dc bench, a cold start with KICK low and
+FAST high, with 100 mismatch samples at ss, 1.62 V, -40 C and the core
+extracted. VREF lay between 740.95 mV and 757.99 mV, with a mean of
+749.74 mV and a sigma of 3.20 mV, so no sample hung near zero or at a
+partial start. The run was made on commit 1ddf4c8, whose analog circuit
+is the present one.
+
+3.3 PGOOD trip under mismatch
+-----------------------------
+
+``make pgood-trip`` runs the pgood bench, a supply ramp to 1.62 V and back
+down to 1.0 V at about 1 mV/us, with 100 mismatch samples at ss, low
+resistors, 85 C, where both trips lie highest among the crossings of 3.1.
+The core is extracted. The table below gives the supply levels, read from
+each sample's run log. The run was made on commit 41f9c4a with the rows of
+benches/crossings.toml as they are now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Supply condition, rising (V)
+     - 1.444
+     - 0.018
+     - 1.410
+     - 1.480
+   * - Supply condition, falling (V)
+     - 1.359
+     - 0.016
+     - 1.329
+     - 1.390
+   * - Supply condition, hysteresis (mV)
+     - 84.9
+     - 2.7
+     - 78.9
+     - 90.4
+   * - PGOOD, rising (V)
+     - 1.548
+     - 0.005
+     - 1.530
+     - 1.562
+   * - PGOOD, falling (V)
+     - 1.529
+     - 0.005
+     - 1.510
+     - 1.543
+
+The supply condition rises 1.498 V at mean plus three sigma, 6.7 sigma
+below 1.62 V, and PGOOD as a whole, set there by the VO headroom sense,
+rises at 1.564 V at mean plus three sigma. A first run of 100 samples at
+ff, low resistors, -40 C gave a rising supply condition of 1.394 V with a
+sigma of 16 mV and a hysteresis of 62 to 72 mV.
+

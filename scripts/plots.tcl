@@ -42,7 +42,7 @@ if {[llength [split [string trim $points] "\n"]] < 7} {fail "fewer than 7 tc poi
 
 gnuplot "set terminal pngcairo size 640,400 font ',10'
 set output '$doc/vref_temperature.png'
-set title 'VREF against temperature, tt, 1.8 V (schematic, tc bench)'
+set title 'VREF against temperature, tt, 1.8 V (core extracted, tc bench)'
 set xlabel 'Temperature (C)'
 set ylabel 'VREF (mV)'
 set grid
@@ -62,7 +62,7 @@ if {[llength $fast] != 1 || [llength $slow] != 1} {fail "ramp.txt of both ramps 
 
 gnuplot "set terminal pngcairo size 640,480 font ',10'
 set output '$doc/vref_ramp.png'
-set multiplot layout 2,1 title 'Start-up from a supply ramp, tt, KICK and FAST low (schematic, ramp bench)'
+set multiplot layout 2,1 title 'Start-up from a supply ramp, tt, KICK and FAST low (core extracted, ramp bench)'
 set xlabel 'Time (us)'
 set ylabel 'Volts'
 set yrange \[-0.1:2.1\]

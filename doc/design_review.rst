@@ -116,14 +116,15 @@ or run that covers it. A run named as later is not built yet and stands in
        hysteresis, and a dip near the trip clears READY at once.
      - high
      - MU1 is 0.6/8 and MU3 adds hysteresis once the sense reads good. The
-       supply condition rises at 1.35 to 1.39 V and falls 67 to 88 mV lower
-       at tt and the four process and temperature extremes. The VO headroom
-       sense (ME, now 24/1) guards the amplifier. Once READY is high, a low
-       PGOOD acts only through the synchroniser and needs two low samples
-       in a row.
+       supply condition rises at 1.30 to 1.45 V over the corners and
+       crossings and falls 60 to 88 mV lower, and over 100 samples at the
+       highest crossing it rises at 1.50 V at mean plus three sigma. The VO
+       headroom sense (ME, now 24/1) guards the amplifier. Once READY is
+       high, a low PGOOD acts only through the synchroniser and needs two
+       low samples in a row.
      - Rows wake_time_low_supply and wake_error_low_supply (1.62 V, -40 and
-       85 C, every corner), row dip_ready, ``pgood`` bench, and
-       ``make pgood-trip`` (100 samples, ``doc/notes.rst``)
+       85 C, every corner), row dip_ready, ``make crossings`` and
+       ``make pgood-trip`` (``doc/notes.rst``, 3.1 and 3.3)
    * - R3.2
      - benches/operating_point.spice sets a nodeset on a net that became a
        port, so it steers nothing.

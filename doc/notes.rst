@@ -466,7 +466,7 @@ down to 1.0 V at about 1 mV/us, with 100 mismatch samples at ss, low
 resistors, 85 C, where both trips lie highest among the crossings of 3.1.
 The core is extracted. The table below gives the supply levels, read from
 each sample's run log. The run was made on commit 41f9c4a with the rows of
-benches/crossings.toml as they are now.
+benches/crossings.toml as committed in 9db3a3f.
 
 .. list-table::
    :header-rows: 1

@@ -38,39 +38,54 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-All figures below come from one run, `signoff run -j 8 signoff/readyref.toml` inside `.ci/run` on a clean clone of commit 3311a5c, 2026-12-25, and all are simulations of the schematic (no layout is extracted yet, and no model is built yet). Worst is the worst corner of tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
+The table below gives each row twice: with the core as a schematic and with readyref_core drawn and extracted. Worst is the worst of tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and the rows at 1.62 V add -40 C and 85 C at each of those process corners.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7519 V | tt | 0.7517 to 0.7519 V | met, schematic |
-| VREF after wake-up, every corner | 0.735 to 0.765 V | 0.7519 V | tt | 0.7502 to 0.7519 V | met, schematic |
-| VREF sigma under mismatch, untrimmed | at most 4 mV | 2.45 mV | tt, 100 samples | | met, schematic |
-| Box-method TC, -40 to 85 C | at most 60 ppm/C (stretch 30) | 24.4 ppm/C | ss_cold | 21.4 to 24.4 ppm/C | met, schematic |
-| DC PSRR | at least 45 dB | 74.8 dB | ss_cold | 74.8 to 83.4 dB | met, schematic |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 35.3 dB | ss_cold | 35.3 to 36.2 dB | met, schematic |
-| Loop phase margin, 10 pF, filter in place | at least 55 deg | 68.2 deg | ff_hot | 68.2 to 75.3 deg | met, schematic |
-| VREF after 1 us and 1 ms supply ramps | 0.735 to 0.765 V | 0.7517 V | tt, 1 ms | 0.7502 to 0.7517 V | met, schematic |
-| EN to READY | at most 20 us | 16.2 us | tt | 15.2 to 16.2 us | met, schematic |
-| VREF error when READY rises | at most 0.5 % | 0.127 % | tt, EN tied high, 1 ms ramp | 0.002 to 0.127 % | met, schematic |
-| Active supply current | at most 25 uA | 12.4 uA | tt | | met, schematic |
-| Power-down current | at most 100 nA | 4.6 nA | ff_hot | | met, schematic |
-| Model against transistors | at most 3 mV | | | | not built (`signoff/pending`) |
-| Sequencer testbench and reset test | 0 failures | | | | not built (`signoff/pending`) |
-| Sequencer flow: routing, setup, hold | 0 violations, slack at least 0 | | | | not built (`signoff/pending`) |
+- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 5bb38c1, 2026-12-25. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
+- Schematic: `signoff sim --schematic` of `signoff/readyref.toml` on commit 1ddf4c8 for every row but wake-up and dip, on commit 9db3a3f for the wake-up rows and on commit 5bb38c1 for the dip row. The circuits and benches of those commits equal the present ones for the rows they give. The core's schematic here carries no estimated wire loads.
 
-The TC and DC PSRR limits bind the extracted core; these schematic figures do not stand for it, and the configuration that will judge the extracted core waits for the layout (`signoff/pending`, core_extracted). The ngspice resistor model leaves out the kit's tc1, so the silicon TC is estimated later, with the model.
+| Row | Limit | Schematic, worst | Extracted core, worst | Status |
+|---|---|---|---|---|
+| VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7514 V (tt) | 0.7515 V (tt) | met |
+| VREF after wake-up, every corner | 0.735 to 0.765 V | 0.7498 to 0.7514 V | 0.7499 to 0.7515 V | met |
+| VREF sigma under mismatch, untrimmed, tt, 100 samples | at most 4 mV | 2.89 mV | 2.89 mV | met on the schematic, as the specification asks |
+| Box-method TC, -40 to 85 C | at most 60 ppm/C (stretch 30) | 21.2 ppm/C (ff_hot) | 21.2 ppm/C (ff_hot) | met |
+| Box-method TC of the core alone | at most 60 ppm/C | | 20.4 ppm/C (ff_hot) | met (`readyref_core.toml`) |
+| DC PSRR | at least 45 dB | 66.1 dB (ss_cold) | 67.6 dB (ss_cold) | met |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 36.8 dB (ss_cold) | 36.2 dB (ss_cold) | met |
+| Loop phase margin, 10 pF, filter in place | at least 55 deg | 77.7 deg (ff_hot) | 76.5 deg (ff_hot) | met |
+| VREF after 1 us and 1 ms supply ramps | 0.735 to 0.765 V | 0.7498 to 0.7512 V | 0.7499 to 0.7513 V | met |
+| EN to READY | at most 20 us | 14.2 us (tt) | 14.2 us (tt) | met |
+| VREF error when READY rises | at most 0.5 % | 0.123 % (ff_hot) | 0.142 % (ff_hot) | met |
+| EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 14.2 us | 17.2 us (ff, 85 C) | met (own row) |
+| VREF error when READY rises, 1.62 V | at most 0.5 % | 0.131 % (ss, 85 C) | 0.148 % (ss, 85 C) | met (own row) |
+| READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
+| Active supply current | at most 25 uA | 12.4 uA (tt) | 12.4 uA (tt) | met |
+| Power-down current | at most 100 nA | 4.6 nA (ff_hot) | 6.1 nA (ff_hot) | met |
+| Model against transistors | at most 3 mV | | | not built (`signoff/pending`) |
+| Sequencer testbench and reset test | 0 failures | | | not built (`signoff/pending`) |
+| Sequencer flow: routing, setup, hold | 0 violations, slack at least 0 | | | not built (`signoff/pending`) |
+
+The ngspice resistor model leaves out the kit's tc1, so the silicon TC is estimated later, with the model. Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, 1.8 V, from the tc bench run by `make plots` on commit 3311a5c, 2026-12-25 (schematic).
+VREF against temperature at tt, 1.8 V, from the tc bench run by `make plots` on commit 9db3a3f, 2026-12-25 (core extracted).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
-VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on commit 3311a5c, 2026-12-25 (schematic).
+VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on commit 9db3a3f, 2026-12-25 (core extracted).
 
-## 3 Use
+## 3 Layout
 
-Two commands do all the set-up and work on a fresh machine of this kind (Debian, with ngspice, xschem, Verilator, the SKY130 PDK under `PDK_ROOT` and the `signoff` command installed).
+readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 135 resistor units and ten dummies share one orientation, with R2A and R2B interleaved in column pairs mirrored about R1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
+
+![readyref_core layout](doc/readyref_core_layout.png)
+
+The layout of readyref_core, drawn from the GDS of `make layout` on commit 1ddf4c8 by `make layout-png` (KLayout in batch).
+
+## 4 Use
+
+Two commands do all the set-up and work on a fresh machine of this kind (Debian, with ngspice, xschem, Verilator, Magic, Netgen, KLayout, the SKY130 PDK under `PDK_ROOT` and the `signoff` command installed).
 
 The main job runs the wake-up at the typical corner, from power-down through EN to READY, and prints VREF, the EN to READY time and the error of VREF when READY rises:
 
@@ -78,12 +93,12 @@ The main job runs the wake-up at the typical corner, from power-down through EN 
 make wake
 ```
 
-The tests build everything from source, run the known-answer tests of the measurement scripts, and run `signoff run` on the whole configuration:
+The tests build everything from source (netlists, the sequencer model and the core's GDS), run the known-answer tests of the measurement scripts, and run `signoff run` on both configurations:
 
 ```
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 286 s on commit 3311a5c and 529 s on commit aac3a84 (both 2026-12-25, with the same figures), well under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 710 s on commit 5bb38c1 (2026-12-25), well under the 30 minutes allowed.
 
-Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make headroom` (the amplifier's saturation margins at tt and ss_cold) and `make plots` (the two plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox, which CI does not need).
+Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Three records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold` and `make pgood-trip`.

@@ -129,7 +129,9 @@ or run that covers it. A run named as later is not built yet and stands in
      - benches/operating_point.spice sets a nodeset on a net that became a
        port, so it steers nothing.
      - low
-     - The nodeset names xdut.drive.
+     - The nodeset names xdut.drive. The nodesets on the amplifier's inner
+       nets are gone too, because extraction renames them and ngspice
+       ignored them with the core drawn.
      - ``psrr`` and ``loop`` benches (op_error_mv)
    * - R3.3
      - Notes item 1.20 gives the DRIVE pull as one bias unit, two with

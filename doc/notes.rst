@@ -10,14 +10,14 @@ readyref design notes
 =================
 
 Each failure met during design is kept here with its cause and its fix.
-Every figure in items 1.1 to 1.25 is from a schematic simulation. Items 1.2
-to 1.8 and 1.10 to 1.17 come from block runs made while the cells were
-designed, outside the project's benches: the amplifier, bias and start-up
-cells alone, with ideal sources and kit resistors standing in for their
-neighbours. Items 1.20 and 1.21 come from runs of the analog top level
-outside the benches, with the supply and controls of the idd and ramp
-benches. Those decks are not kept. The other items name the project bench
-that showed them.
+Every figure in items 1.1 to 1.25 is from a schematic simulation, and
+1.28 and 1.29 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
+block runs made while the cells were designed, outside the project's
+benches: the amplifier, bias and start-up cells alone, with ideal sources
+and kit resistors standing in for their neighbours. Items 1.20 and 1.21
+come from runs of the analog top level outside the benches, with the
+supply and controls of the idd and ramp benches. Those decks are not kept.
+The other items name the project bench that showed them.
 
 1.1 Kit PNP ignores mult
 ------------------------
@@ -295,6 +295,16 @@ two counts earlier. VRAW is settled within 0.01% by then at every corner
 and crossing of the probe decks, and EN to READY falls to 18.3 us at the
 crossing and to 14.3 us at tt.
 
+1.29 Nodesets lost with the core drawn
+--------------------------------------
+
+The CI run of commit 5bb38c1 showed ngspice ignoring three nodesets of
+benches/operating_point.spice in the psrr and loop benches, on the
+amplifier's inner nets, because the extracted core names them x1_mirror
+and so on. The benches' own comparison of the operating point with the
+settled transient still passed, within 0.15 mV. Those nodesets are gone,
+and the file keeps only nets that extraction leaves as they are.
+
 2 Tool failures
 ===============
 
@@ -325,6 +335,14 @@ benches/tc_core.sp, which holds the extracted core alone with kit devices
 in place of the bias and start-up cells. The macro's own tc and psrr rows in
 signoff/readyref.toml still simulate the extracted core inside the whole
 analog top level.
+
+2.4 Magic writes extraction files into the kit
+-----------------------------------------------
+
+While the PNP array was drawn, ``extract all`` in a Magic session wrote an
+.ext file for the kit's PNP cell into the kit's own mag library, beside
+the cell it read. That file was removed, and the layout is extracted only
+through ``signoff extract`` and ``signoff run``, which work on the GDS.
 
 3 Records outside CI
 ====================

@@ -121,7 +121,8 @@ or run that covers it. A run named as later is not built yet and stands in
        highest crossing it rises at 1.50 V at mean plus three sigma. The VO
        headroom sense (ME, now 24/1) guards the amplifier. Once READY is
        high, a low PGOOD acts only through the synchroniser and needs two
-       low samples in a row.
+       low samples in a row. A READY flop that powers up set then escapes
+       the asynchronous reset, which stays open (``doc/notes.rst``, 1.30).
      - Rows wake_time_low_supply and wake_error_low_supply (1.62 V, -40 and
        85 C, every corner), row dip_ready, ``make crossings`` and
        ``make pgood-trip`` (``doc/notes.rst``, 3.1 and 3.3)

@@ -305,6 +305,22 @@ and so on. The benches' own comparison of the operating point with the
 settled transient still passed, within 0.15 mV. Those nodesets are gone,
 and the file keeps only nets that extraction leaves as they are.
 
+1.30 A READY flop that powers up set
+------------------------------------
+
+Found by reading the sequencer after the repair of R3.1, not by
+simulation. The asynchronous reset is now EN and (PGOOD or READY), so that
+a PGOOD fall after READY acts only through the synchroniser. A READY flop
+that powers up set during a supply ramp with EN tied high therefore holds
+that reset off. With the clock running, the synchroniser samples the low
+PGOOD and clears it within three clocks, while VDD is still far below its
+range. With the clock stopped it stays set, which the plan of DR4 rules
+out. No logic can tell a flop that powered up set from a READY that rose,
+so the fix needs a second analog signal, the supply condition of
+readyref_start alone, as an asynchronous reset of its own. That is a new
+port of readyref_start and of the sequencer, and it stands open in
+``signoff/pending`` (ready_powerup).
+
 2 Tool failures
 ===============
 

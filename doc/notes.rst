@@ -289,11 +289,13 @@ slowly, because a 0.2 V error at VO reaches the input pair as only about
 19 mV (feedback factor 0.083), which steers a fifth of the tail in weak
 inversion. The headroom sense holds PGOOD low until VO is back, 6.1 us
 after EN. A faster T sense (cascode between T and its VO stack, a smaller
-MI1) and weaker DRIVE pulls were tried on probe decks and did not shorten
-it. The sequencer now drops FAST at count 10 and raises READY at count 11,
-two counts earlier. VRAW is settled within 0.01% by then at every corner
-and crossing of the probe decks, and EN to READY falls to 18.3 us at the
-crossing and to 14.3 us at tt.
+MI1) and weaker DRIVE pulls were tried and did not shorten it. The
+sequencer now drops FAST at count 10 and raises READY at count 11, two
+counts earlier. In shortened wakes from power-down derived from the wake
+bench, with the core extracted, VREF is within 0.01% of its final value at
+READY at tt, at ff, 1.62 V, 85 C and at this crossing, and EN to READY
+falls to 18.3 us at the crossing and to 14.3 us at tt. Those decks are not
+kept. The rerun of 3.1 gives the figures at every crossing.
 
 1.29 Nodesets lost with the core drawn
 --------------------------------------

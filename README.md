@@ -79,6 +79,8 @@ VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from th
 
 readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 135 resistor units and ten dummies share one orientation, with R2A and R2B interleaved in column pairs mirrored about R1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
 
+A few departures from ideal matching remain, and none of them is simulated apart from the extracted capacitance. In the resistor array, six series links between column pairs of R2A and R2B run through the channel with met3 of unequal length, R1 sits half a row above the common centroid of R2A and R2B, and the parallel unit of R2B sits at the edge of the matched block, which moves its centroid about 1.5 um along the rows. The VE2 ring of the PNP array meets the edge and corner Q2 units in slightly different shapes, and the end dummies of the mirror load are L 4 where the load is L 10.
+
 ![readyref_core layout](doc/readyref_core_layout.png)
 
 The layout of readyref_core, drawn from the GDS of `make layout` on commit 1ddf4c8 by `make layout-png` (KLayout in batch).

@@ -295,7 +295,10 @@ counts earlier. In shortened wakes from power-down derived from the wake
 bench, with the core extracted, VREF is within 0.01% of its final value at
 READY at tt, at ff, 1.62 V, 85 C and at this crossing, and EN to READY
 falls to 18.3 us at the crossing and to 14.3 us at tt. Those decks are not
-kept. The rerun of 3.1 gives the figures at every crossing.
+kept. The rerun of 3.1 gives the figures at every crossing. The crossing
+is now a fourth corner of signoff/readyref.toml (ss_rlow_hot), so CI holds
+every row there, and its rows at 1.62 V and -40 C hold the same process
+with low resistors when cold.
 
 1.29 Nodesets lost with the core drawn
 --------------------------------------

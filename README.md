@@ -38,10 +38,10 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-The table below gives each row twice: with the core as a schematic and with readyref_core drawn and extracted. Worst is the worst of tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and the rows at 1.62 V add -40 C and 85 C at each of those process corners.
+The table below gives each row twice: with the core as a schematic and with readyref_core drawn and extracted. Worst is the worst of tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and, for the extracted column, the crossing ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), which the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each of those corners.
 
-- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 5bb38c1, 2026-12-25. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
-- Schematic: `signoff sim --schematic` of `signoff/readyref.toml` on commit 1ddf4c8 for every row but wake-up and dip, on commit 9db3a3f for the wake-up rows and on commit 5bb38c1 for the dip row. The circuits and benches of those commits equal the present ones for the rows they give. The core's schematic here carries no estimated wire loads.
+- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit ddb0b8f, 2026-12-25. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
+- Schematic: `signoff sim --schematic` of `signoff/readyref.toml` at the three corners of the specification, on commit 1ddf4c8 for every row but wake-up and dip, on commit 9db3a3f for the wake-up rows and on commit 5bb38c1 for the dip row. The circuits and benches of those commits equal the present ones for the rows they give. The core's schematic here carries no estimated wire loads.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
 |---|---|---|---|---|
@@ -50,14 +50,14 @@ The table below gives each row twice: with the core as a schematic and with read
 | VREF sigma under mismatch, untrimmed, tt, 100 samples | at most 4 mV | 2.89 mV | 2.89 mV | met on the schematic, as the specification asks |
 | Box-method TC, -40 to 85 C | at most 60 ppm/C (stretch 30) | 21.2 ppm/C (ff_hot) | 21.2 ppm/C (ff_hot) | met |
 | Box-method TC of the core alone | at most 60 ppm/C | | 20.4 ppm/C (ff_hot) | met (`readyref_core.toml`) |
-| DC PSRR | at least 45 dB | 66.1 dB (ss_cold) | 67.6 dB (ss_cold) | met |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 36.8 dB (ss_cold) | 36.2 dB (ss_cold) | met |
+| DC PSRR | at least 45 dB | 66.1 dB (ss_cold) | 59.5 dB (ss_rlow_hot) | met |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 36.8 dB (ss_cold) | 35.8 dB (ss_rlow_hot) | met |
 | Loop phase margin, 10 pF, filter in place | at least 55 deg | 77.7 deg (ff_hot) | 76.5 deg (ff_hot) | met |
 | VREF after 1 us and 1 ms supply ramps | 0.735 to 0.765 V | 0.7498 to 0.7512 V | 0.7499 to 0.7513 V | met |
-| EN to READY | at most 20 us | 14.2 us (tt) | 14.2 us (tt) | met |
+| EN to READY | at most 20 us | 14.2 us (tt) | 18.2 us (ss_rlow_hot) | met |
 | VREF error when READY rises | at most 0.5 % | 0.123 % (ff_hot) | 0.142 % (ff_hot) | met |
-| EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 14.2 us | 17.2 us (ff, 85 C) | met (own row) |
-| VREF error when READY rises, 1.62 V | at most 0.5 % | 0.131 % (ss, 85 C) | 0.148 % (ss, 85 C) | met (own row) |
+| EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 14.2 us | 18.2 us (ss, low R, 85 C) | met (own row) |
+| VREF error when READY rises, 1.62 V | at most 0.5 % | 0.131 % (ss, 85 C) | 0.336 % (ss, low R, -40 C) | met (own row) |
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
 | Active supply current | at most 25 uA | 12.4 uA (tt) | 12.4 uA (tt) | met |
 | Power-down current | at most 100 nA | 4.6 nA (ff_hot) | 6.1 nA (ff_hot) | met |
@@ -101,6 +101,6 @@ The tests build everything from source (netlists, the sequencer model and the co
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 710 s on commit 5bb38c1 (2026-12-25), well under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 869 s on commit ddb0b8f (2026-12-25), well under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Three records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold` and `make pgood-trip`.

@@ -18,7 +18,7 @@ MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 
 .PHONY: all netlists lvs-netlists sequencer layout test measure-test wake headroom plots clean
-.PHONY: crossings pgood-trip mismatch-cold layout-png
+.PHONY: crossings pgood-trip mismatch-cold layout-png sequencer-tb flow model output model-frames
 all: netlists lvs-netlists sequencer layout
 
 # -----------------------------------------------------------------------------
@@ -79,6 +79,9 @@ build/verilator/readyref_sequencer.so: rtl/readyref_sequencer.sv
 
 measure-test:
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
+	tclsh tests/sequencer_test.tcl
+	tclsh tests/flow_test.tcl
 
 test: all measure-test
 	signoff run -j $(JOBS) signoff/readyref_core.toml
@@ -87,6 +90,23 @@ test: all measure-test
 # The main job: the wake-up at the typical corner through the sequencer
 wake: all
 	signoff sim -j 1 signoff/readyref.toml wake --corner tt
+
+# The sequencer's Verilator testbench and Icarus reset test
+sequencer-tb:
+	tclsh tb/sequencer.tcl
+	tclsh tb/reset.tcl
+
+# The sequencer through OpenROAD-flow-scripts on sky130hd (build/flow)
+flow:
+	tclsh flow/readyref_sequencer.tcl
+
+# The model's fit and its comparison with the transistors at the typical corner
+model: all
+	signoff sim -j 1 --out build/model signoff/readyref.toml model --corner tt
+
+# Output impedance, largest load and output noise at the typical corner
+output: all
+	signoff sim -j 1 --out build/output signoff/readyref.toml output --corner tt
 
 # The margins are read from device names, which only the schematic keeps.
 headroom: all
@@ -107,6 +127,11 @@ pgood-trip: all
 mismatch-cold: all
 	signoff sim -j $(JOBS) --samples 100 --out build/mismatch-cold signoff/readyref.toml dc --corner ss_cold
 
+# 1,000 frames of power-down and wake-up with the fitted model and the
+# co-simulated sequencer, at the typical corner.
+model-frames: model
+	tclsh model/frames.tcl build/model/spec/model/tt build/model-frames
+
 # The layout plot is committed; KLayout draws it in batch.
 layout-png: layout
 	klayout -b -r scripts/layout_png.py -rd gds=build/layout/readyref_core.gds \
@@ -114,8 +139,10 @@ layout-png: layout
 
 # The plots are committed; gnuplot draws them.
 plots: all
-	signoff sim -j 3 --out build/plots signoff/readyref.toml tc ramp --corner tt
-	tclsh scripts/plots.tcl build/plots doc
+	signoff sim -j 3 --out build/plots-typical signoff/readyref.toml tc ramp wake --corner tt
+	signoff sim -j 6 --out build/plots-corners signoff/readyref.toml model psrr --corner tt,ss_cold,ff_hot
+	signoff sim -j $(JOBS) --samples 100 --out build/plots-mismatch signoff/readyref.toml dc --corner tt
+	tclsh scripts/plots.tcl build/plots-typical build/plots-corners build/plots-mismatch doc
 
 clean:
 	rm -rf build

@@ -40,6 +40,7 @@ set vref_op = "$&vref_op"
 ac dec 20 1 10meg
 meas ac gain_dc   find vdb(vref) at=1
 meas ac gain_100k find vdb(vref) at=100k
+wrdata psrr.txt vdb(vref)
 let psrr_dc_db   = -gain_dc
 let psrr_100k_db = -gain_100k
 echo "psrr_dc_db = $&psrr_dc_db"

@@ -26,7 +26,7 @@ cload   vref    0      10p
 vload   vload   0      {vdd}
 xrdload ready 0 0 vload vload ready_buffered sky130_fd_sc_hd__buf_1
 
-.save v(en) v(ready) v(vref)
+.save v(en) v(ready) v(vref) v(xdut.kick) v(xdut.fast)
 
 .control
 tran 0.5u 1.2m
@@ -51,5 +51,8 @@ let vref_error_pct = 100 * abs(vref_at_ready - vref_final) / vref_final
 echo "t_ready_us = $&t_ready_us"
 echo "vref_error_pct = $&vref_error_pct"
 echo "vref_v = $&vref_final"
+
+* waveform for the datasheet (make plots)
+wrdata wake.txt v(en) v(xdut.kick) v(xdut.fast) v(ready) v(vref)
 .endc
 .end

@@ -14,8 +14,7 @@ and a second reading followed (R2). The landed first circuit was then
 reviewed by reading its netlists and by simulating it at crossings of the
 ranges (R3). The table below gives each finding with its
 failing case, its severity, the fix that went into the design, and the bench
-or run that covers it. A run named as later is not built yet and stands in
-``signoff/pending``.
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +52,9 @@ or run that covers it. A run named as later is not built yet and stands in
      - high
      - The sequencer is reset while EN or PGOOD is low. PGOOD comes from
        readyref_start.
-     - ``wake`` bench, second case (EN tied high, 1 ms ramp); the Icarus
-       reset test comes later
+     - ``wake`` bench, second case (EN tied high, 1 ms ramp); the
+       ``sequencer`` bench (Verilator testbench with a supply ramp and EN
+       tied high, Icarus reset test with EN high from time zero)
    * - DR5
      - Power-up with KICK low at ss_cold: a threshold sense on VO releases
        near 0.61 V, below the 0.67 V where the loop climbs on its own.
@@ -87,7 +87,8 @@ or run that covers it. A run named as later is not built yet and stands in
      - high
      - A configuration of kind analog for readyref_core, with DRC, LVS and
        the tc and psrr_dc rows on the extracted netlist.
-     - Later, with the layout (``signoff/pending``)
+     - ``signoff/readyref_core.toml`` (DRC, LVS, row tc_extracted), and the
+       tc and psrr rows of ``signoff/readyref.toml`` with the core extracted
    * - R2.3
      - ss_cold: an AC analysis about a false operating point reports a high
        PSRR for a reference that has not started.
@@ -101,7 +102,8 @@ or run that covers it. A run named as later is not built yet and stands in
      - medium
      - R2 is 39.5 units, between the zero-slope ratio of ngspice and that of
        silicon.
-     - ``tc`` bench; the silicon estimate comes later with the model
+     - ``tc`` bench; ``model`` bench (model.tc_silicon_ppm, the model with
+       the kit's tc1 and tc2)
    * - R2.5
      - A second stage at the load's channel length is 3600 um2 with an 18 pF
        gate, which slows wake-up and puts its pole near the crossover.

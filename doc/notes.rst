@@ -326,6 +326,23 @@ readyref_start alone, as an asynchronous reset of its own. That is a new
 port of readyref_start and of the sequencer, and it stands open in
 ``signoff/pending`` (ready_powerup).
 
+1.31 Model loop wound up and settled late
+----------------------------------------
+
+The first model's loop node integrated the input error with no bound, and a
+1 uA start-up current into its 53 nF took 50 us to lift VO by 1 mV, so the
+model never started. With a larger start-up term the node wound up far
+past the rail during start-up and held VO at VDD for the whole run. The
+start-up term is now an equivalent input error (vkick), and a conductance
+of 1 S outside the rails stops the wind-up. The model then agreed with the
+transistors within 0.05 mV at its operating point at tt, but its bandwidth
+of 300 kHz put the loop crossover near 15 kHz, and VREF read 13.6 mV low
+between 40 and 50 us, where both decks read it. The gain is now 2e4 and
+the bandwidth 3 MHz, for the loop bench's crossover near 150 kHz, and the
+fit takes VO / gain from the measured VA - VB, so that the model's finite
+gain is not counted twice. The model bench then gave 0.46 mV at tt (a run
+of ``model/model_bench.tcl`` in a scratch folder on the committed decks).
+
 2 Tool failures
 ===============
 
@@ -364,6 +381,28 @@ While the PNP array was drawn, ``extract all`` in a Magic session wrote an
 .ext file for the kit's PNP cell into the kit's own mag library, beside
 the cell it read. That file was removed, and the layout is extracted only
 through ``signoff extract`` and ``signoff run``, which work on the GDS.
+
+2.5 ngspice noise and measures
+------------------------------
+
+The output bench met four limits of ngspice 45. A .meas of mag(v(vref))
+is refused, so the magnitude is a vector of its own. The input source of a
+.noise analysis needs an AC value, so the supply and the test current carry
+ac 0 and are altered to 1 before each noise run. Under a .save list the
+noise analysis saves nothing, so that bench saves every node. A .meas on a
+noise plot is refused, so the densities are read by index, with a check of
+the frequency. The res_xhigh_po body makes no noise in .noise: a lone unit
+gives 0.076 of its thermal noise, which is the noise of its two heads. The
+datasheet adds the bodies' thermal noise by hand.
+
+2.6 Records at duplicate time points
+------------------------------------
+
+The first run of ``make model-frames`` wrote 3.4 million rows for 100 ms,
+because every clock edge is a time point, and its reading stopped on a
+division by zero where ngspice writes one time twice. The record now runs
+50 ms, writes the waveform on a 0.1 us grid with ``linearize``, and reads a
+repeated time as a step.
 
 3 Records outside CI
 ====================

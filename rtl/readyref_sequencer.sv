@@ -31,10 +31,11 @@ module readyref_sequencer #(
   logic             ready_reg;
 
   // Reset synchroniser
-  // Until READY first rises, a low PGOOD clears every flop at once, which
-  // also clears flops that powered up set while EN was tied high. Once
+  // Until READY first rises, a low PGOOD clears every flop at once. Once
   // READY is high PGOOD is only sampled, and reset needs two low samples
-  // in a row, so a runt shorter than a clock never clears READY.
+  // in a row, so a runt shorter than a clock never clears READY. A READY
+  // flop that powers up set holds this reset off too, and is cleared only
+  // through the synchroniser.
   assign raw_reset_n = EN & (PGOOD | ready_reg);
 
   always_ff @(posedge CLK or negedge raw_reset_n)

@@ -1,0 +1,431 @@
+.. ============================================================================
+.. datasheet.rst  readyref reference macro datasheet
+.. ============================================================================
+
+=====================================================
+readyref: 0.75 V sub-bandgap reference with wake-up
+=====================================================
+
+1 Description
+=============
+
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with
+power-down and a timed wake-up. VREF is back within 0.5 % of its settled
+value at most 20 us after EN rises, without trim, and READY says so. It is
+meant for a duty-cycled chip that powers its readout down between frames.
+
+Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current
+through R1. A two-stage Miller error amplifier with a large nfet_01v8_lvt
+input pair holds the two branch nodes equal, and the R3/R4/R5 divider sums
+VEB with the scaled PTAT term. Every resistor is a res_xhigh_po unit. A
+MOS Widlar reference biases the amplifier, and a start-up cell pulls both
+self-biased loops off zero. The output filter RF (about 3.5 MOhm) with the
+10 pF load sets a 4.5 kHz corner for supply rejection, and a switch shorts
+RF while VREF settles. A sequencer clocked at 1 MHz kicks the start-up,
+holds the filter bypass on, and raises READY after a fixed count once the
+analog section reports PGOOD.
+
+::
+
+    EN ──┬──────────────► bias ── VBN ──┐
+         │                 ▲            ▼
+         │   KICK ──► start ┴──────► amp (VA +, VB -) ── VO ──┬── R2A ── VA ── Q1  (1 unit)
+         │            │             ▲                         ├── R2B ── VB ── R1 ── Q2  (8 units)
+         │            │             └── pull DRIVE, sense VO ─┘
+         │            │                                       └── R3 ── VRAW ── R4 ── R5 ── VSS
+         │            └── PGOOD ──┐                                      │
+         │            FAST ──► filter (RF, bypass switch, pull-down) ────┴──► VREF ── 10 pF
+    CLK ─┴────────────────────────┴──► sequencer ──► KICK, FAST, READY
+
+2 Pins
+======
+
+The macro has one supply and the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - EN
+     - input
+     - Enable, VDD logic, asynchronous to CLK. Low powers the macro down.
+   * - CLK
+     - input
+     - 1 MHz clock for the sequencer
+   * - VREF
+     - output
+     - 0.75 V reference through RF, for a capacitive load of 10 pF
+   * - READY
+     - output
+     - High once VREF is within 0.5 % of its settled value
+
+3 Operating conditions
+======================
+
+Every figure in this datasheet holds over the conditions below, which are
+the corners that CI simulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 30
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+   * - ss_rlow_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - low
+
+The wake-up rows are also run at 1.62 V and both ends of the temperature
+range at each corner. The load on VREF is 10 pF, and READY drives a
+sky130_fd_sc_hd__buf_1.
+
+4 Electrical characteristics
+============================
+
+The table gives each figure's least, typical (tt) and greatest value over
+the four corners. Unless a row says otherwise, the figures come from
+``signoff run`` inside ``.ci/run`` on a clean clone of commit @COMMIT@
+(2026-12-25), with readyref_core extracted from its layout (capacitance
+only) and the bias, start-up and filter cells as schematics. The model rows
+come from the fitted Verilog-A model in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - VREF after wake-up
+     - 0.7498
+     - 0.7513
+     - 0.7515
+     - V
+     - extracted, wake bench
+   * - VREF sigma under mismatch, tt, 100 samples
+     -
+     - 2.89
+     -
+     - mV
+     - extracted, dc bench
+   * - Temperature coefficient, box method, -40 to 85 C
+     - 20.2
+     - 20.3
+     - 21.2
+     - ppm/C
+     - extracted, tc bench
+   * - Temperature coefficient with the kit's resistor tc1
+     - 49.6
+     - 54.0
+     - 57.8
+     - ppm/C
+     - model, model bench
+   * - PSRR at DC
+     - 59.5
+     - 76.6
+     - 76.6
+     - dB
+     - extracted, psrr bench
+   * - PSRR at 100 kHz
+     - 35.8
+     - 36.5
+     - 36.9
+     - dB
+     - extracted, psrr bench
+   * - Loop phase margin, 10 pF, filter in place
+     - 76.5
+     - 80.0
+     - 83.4
+     - deg
+     - extracted, loop bench
+   * - EN to READY
+     - 13.2
+     - 14.2
+     - 18.2
+     - us
+     - extracted, wake bench
+   * - VREF error when READY rises
+     -
+     - 0.14
+     - 0.34
+     - %
+     - extracted, wake bench
+   * - VREF after a 1 us or 1 ms supply ramp
+     - 0.7498
+     - 0.7513
+     - 0.7513
+     - V
+     - extracted, ramp bench
+   * - Active supply current
+     -
+     - 12.4
+     -
+     - uA
+     - extracted, idd bench
+   * - Power-down current, ff_hot
+     -
+     -
+     - 6.1
+     - nA
+     - extracted, idd bench
+   * - Model against transistors, -40 to 85 C
+     - 0.46
+     - 0.46
+     - 0.67
+     - mV
+     - model and extracted, model bench
+
+The wake-up figures include the rows at 1.62 V, -40 C and 85 C. ngspice
+drops the temperature coefficient of the res_xhigh_po body, so the
+temperature coefficients measured on transistors hold for resistors without
+one. The model puts the kit's tc1 and tc2 back, and its estimate is the
+figure to expect on silicon. The divider ratio R2/R1 of 9.875 lies between
+the zero-slope ratio of ngspice and that of silicon.
+
+5 Wake-up
+=========
+
+A rising EN starts the bias, and KICK and FAST rise with it without a
+clock. PGOOD rises once the bias runs, VO is regulated, the amplifier has
+headroom and the supply lies above its sense trip. The sequencer's reset
+is released two clock edges after both EN and PGOOD are high, and the
+count then runs. The table gives the clock edges, counted from the first
+rising edge of CLK after both EN and PGOOD are high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Signal
+     - Edge
+     - Meaning
+   * - KICK falls
+     - 5
+     - The start-up cell stops pulling DRIVE
+   * - FAST falls
+     - 12
+     - RF filters VREF again
+   * - READY rises
+     - 13
+     - VREF lies within 0.5 % of its settled value
+
+EN low clears READY, KICK and FAST at once, with no clock. Before READY, a
+low PGOOD restarts the count. Once READY is high, PGOOD is sampled, and two
+low samples in a row are needed to clear READY, so a supply runt shorter
+than a clock never does. The figure shows the wake-up at tt, 60 us after
+the macro was powered down.
+
+.. image:: wake.png
+
+The wake bench on the commit of section 4 made the figure (core extracted).
+
+6 Output impedance and load
+===========================
+
+VREF leaves the macro through RF, so its output impedance is 3.59 MOhm at
+DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output``, core
+extracted). A DC load current of 1.05 nA moves VREF by 0.5 %, which is the
+largest load that VREF can drive within its accuracy. A resistive load must
+therefore exceed about 700 MOhm. VREF is meant for a capacitive load, such
+as a sampling capacitor or the gate of a buffer. A load that draws current
+needs a buffer of its own.
+
+7 Noise
+=======
+
+The output bench runs ``.noise`` at tt about the settled state and gives
+80.8 uV rms at VREF from 10 Hz to 100 kHz and 998 nV/rtHz at 1 kHz. This
+is an estimate for transistors only. The bench's resistor check reads a
+lone res_xhigh_po unit at 0.076 of its thermal noise, which is the noise of
+its two heads alone, so ngspice's res_xhigh_po body makes no noise. The
+bodies' thermal noise is therefore added by hand at 300 K. RF with the
+10 pF load gives kT/C, 20.3 uV rms. R1 reaches VO with the gain R2/R1 and
+gives 243 nV/rtHz there, R2A and R2B 77 nV/rtHz each and the divider
+42 nV/rtHz at VRAW, about 168 nV/rtHz at VRAW in all, or 14.2 uV rms
+through the 4.6 kHz filter corner. With these, the output noise from
+10 Hz to 100 kHz is about 85 uV rms and about 1.04 uV/rtHz at 1 kHz. The
+sequencer's clock adds no noise that ``.noise`` can show, because ngspice
+has no periodic noise analysis.
+
+8 Power-down
+============
+
+With EN low every node of the analog section is held at a rail: the bias
+and the amplifier are off, VO and the filter output are pulled to VSS, and
+the sequencer is held in reset with KICK, FAST and READY low. The supply
+current is 6.1 nA at ff_hot, 1.98 V, 85 C (idd bench, core extracted).
+
+9 Mismatch
+==========
+
+VREF has a sigma of 2.89 mV over 100 fixed-seed mismatch samples at tt,
+1.8 V, 27 C, untrimmed (dc bench, core extracted, the run of section 4).
+The amplifier's input offset reaches VREF amplified about sevenfold, and
+it is held near 0.35 mV sigma by a 720 um2 input pair. At ss_cold the same
+bench gives 3.20 mV over 100 samples (``make mismatch-cold``, recorded in
+``doc/notes.rst``). The histogram below is from ``make plots``.
+
+.. image:: mismatch.png
+
+10 Temperature and supply
+=========================
+
+The figure shows VREF against temperature at three corners, on
+transistors and from the fitted model, with and without the kit's resistor
+temperature coefficient (model bench, ``make plots``, core extracted).
+
+.. image:: vref_temperature.png
+
+Supply rejection is 59.5 dB or more at DC and 35.8 dB or more at 100 kHz
+over the corners (psrr bench, core extracted).
+
+.. image:: psrr.png
+
+11 Layout
+=========
+
+readyref_core, which holds the PNP array, the resistor array and the
+amplifier, is drawn in Magic Tcl (``make layout``). It measures 221.7 um by
+298.8 um (66,256 um2) and is DRC and LVS clean in the run of section 4. The
+PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies, the
+resistor units are interdigitated with ten dummies, and the input pair is
+drawn ABBA with end dummies. The bias, start-up and filter cells and the
+sequencer are not drawn yet, so the macro has no full layout or abstract.
+
+.. image:: readyref_core_layout.png
+
+12 Views and the model
+======================
+
+The views below are delivered. Generated views are built from the sources
+by ``make``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - View
+     - Source
+   * - Schematics
+     - ``xschem/*.sch``, netlisted by ``make netlists``
+   * - Top levels
+     - ``spice/readyref_analog.spice``, ``spice/readyref.spice``
+   * - Core layout
+     - ``layout/readyref_core.tcl``, GDS by ``make layout``
+   * - Sequencer RTL
+     - ``rtl/readyref_sequencer.sv``
+   * - Sequencer flow
+     - ``flow/readyref_sequencer.tcl`` (sky130hd, OpenROAD flow)
+   * - Behavioural model
+     - ``model/readyref.va`` with a fitted ``.model`` card for each corner
+
+The model ``readyref`` has the ports of readyref_analog (VDD, VSS, EN,
+KICK, FAST, VREF, PGOOD) and is written in continuous-time Verilog-A for
+OpenVAF. It holds the PTAT current from VT ln 8 over R1, VEB of Q1 from a
+saturation current fitted over temperature, VO as VEB plus the R2/R1 term,
+the divider, the filter with its bypass, the start-up, PGOOD, the supply
+current and power-down. The model bench (``make model`` at tt, and every
+corner in CI) simulates the PNP branches, the resistor units, the filter
+and the bias, start-up and core in their loop, fits the parameters with
+``model/fit.tcl``, and writes ``fit.spice`` with two cards:
+``readyref_ngspice`` and ``readyref_silicon``, which adds the kit's
+resistor tc1 and tc2. To use it in ngspice::
+
+    openvaf model/readyref.va -o readyref.osdi
+    * in the deck
+    .control
+    pre_osdi readyref.osdi
+    .endc
+    .include fit.spice
+    nref vdd 0 en kick fast vref pgood readyref_ngspice
+
+The model agrees with the transistors' settled VREF from -40 C to 85 C
+within the figure of section 4. Its amplifier gain (2e4) and bandwidth
+(3 MHz) are set for the loop bench's crossover, not fitted, and it has no
+supply rejection, noise or mismatch. Its wake-up is faster and cleaner than
+the transistors', because the amplifier's overshoot at wake-up is not
+modelled. Over 1,000 frames of power-down and wake-up at tt
+(``make model-frames``) it gives EN to READY of 13.6 us to 14.6 us and a VREF
+error at READY of at most 0.0007 %, against 14.2 us and 0.14 % on
+transistors.
+
+13 Verification
+===============
+
+The sequencer has a self-checking Verilator testbench around a behavioural
+model of the reference and a reset test in Icarus with EN high from time
+zero, and it goes through the stock OpenROAD flow on sky130hd at 1 MHz with
+the slow and fast corners and a 5 % derate. The table gives their figures
+from the run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Check
+     - Result
+     - Limit
+   * - Testbench failures
+     - 0
+     - 0
+   * - Unknown outputs after reset (Icarus)
+     - 0
+     - 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast
+     - 8.20 ns
+     - at least 0
+   * - Worst hold slack, slow and fast
+     - 0.172 ns
+     - at least 0
+
+Four planted faults are caught by the checks: a Miller capacitor typed too
+small in the schematic and the amplifier inputs crossed in the layout (both
+by LVS of readyref_core), the filter's pull-down gated by FASTB in place of
+ENB (by the model's agreement with the transistors) and a synchroniser
+stage dropped from the sequencer (by its testbench).
+
+14 Open items
+=============
+
+The items below stand open in ``signoff/pending``.
+
+- A READY flop that powers up set while PGOOD is still low is cleared only
+  through the synchroniser, within three clocks, and stays set if the
+  clock is stopped. The fix needs the supply condition of readyref_start
+  as an asynchronous reset of its own. The sequencer testbench shows this
+  as its one known miss.

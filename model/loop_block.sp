@@ -1,0 +1,49 @@
+readyref model blocks: bias, start-up and core in their loop over temperature
+* =============================================================================
+* loop_block.sp  amplifier offset and supply currents for the model's fit
+* =============================================================================
+
+.include header.spice
+.include cells.spice
+
+* -----------------------------------------------------------------------------
+* Supply and controls
+* -----------------------------------------------------------------------------
+* Each point starts from zero supply, as in the tc bench. EN falls at 50 us
+* for the power-down current, which settles within a few microseconds.
+vsup    supply  0      pwl(0 0 5u {vdd})
+rsup    supply  vdd    1
+ven     en_s    0      pwl(0 0 5u {vdd} 50u {vdd} 50.1u 0)
+ren     en_s    en     1k
+venb    enb_s   0      pwl(0 0 50u 0 50.1u {vdd})
+renb    enb_s   enb    1k
+vkick   kick_s  0      pwl(0 0 5u {vdd} 9u {vdd} 9.01u 0)
+rkick   kick_s  kick   1k
+
+* -----------------------------------------------------------------------------
+* Blocks
+* -----------------------------------------------------------------------------
+* The filter's input draws no DC current, so VRAW carries only its wire.
+xbias   vdd 0 en enb vbn vbp                    readyref_bias
+xstart  vdd 0 en enb kick vbn vbp vo pgood drive readyref_start
+xcore   vdd 0 vbn en enb vo vo vraw drive       readyref_core
+cvraw   vraw    0      10f
+
+.save i(vsup) v(vo) v(xcore.va) v(xcore.vb)
+
+.control
+set num_threads=1
+foreach celsius -40 -20 0 20 27 45 65 85
+  option temp = $celsius
+  tran 0.2u 60u
+  let offset = v(xcore.va) - v(xcore.vb)
+  meas tran vo_point     avg v(vo) from=40u to=50u
+  meas tran offset_point avg offset from=40u to=50u
+  meas tran idd_on       avg i(vsup) from=40u to=50u
+  meas tran idd_off      avg i(vsup) from=56u to=60u
+  let on_ua  = -1e6 * idd_on
+  let off_na = -1e9 * idd_off
+  echo "loop_point $celsius $&vo_point $&offset_point $&on_ua $&off_na"
+end
+.endc
+.end

@@ -4,7 +4,7 @@
 
 # readyref
 
-readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed.
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -33,6 +33,9 @@ The sources are laid out as follows.
 | readyref_analog | `spice/readyref_analog.spice` |
 | readyref (with the sequencer in d_cosim) | `spice/readyref.spice` |
 | readyref_sequencer | `rtl/readyref_sequencer.sv` |
+| Sequencer testbench and reset test | `tb/readyref_sequencer_tb.sv` (Verilator), `tb/readyref_sequencer_reset_tb.sv` (Icarus), run by `tb/sequencer.tcl` and `tb/reset.tcl` |
+| Sequencer flow (OpenROAD, sky130hd) | `flow/readyref_sequencer.tcl` with `flow/readyref_sequencer.sdc` |
+| Behavioural model | `model/readyref.va` (Verilog-A for OpenVAF), fitted and compared by `model/model_bench.tcl` with `model/fit.tcl` |
 | Benches | `benches/*.sp` |
 | Sign-off configurations | `signoff/readyref.toml` (every row, core extracted), `signoff/readyref_core.toml` (the drawn core) |
 

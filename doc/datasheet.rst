@@ -113,7 +113,7 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit @COMMIT@
+``signoff run`` inside ``.ci/run`` on a clean clone of commit df20603
 (2026-12-25), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model rows
 come from the fitted Verilog-A model in the same run.
@@ -255,8 +255,8 @@ The wake bench on the commit of section 4 made the figure (core extracted).
 ===========================
 
 VREF leaves the macro through RF, so its output impedance is 3.59 MOhm at
-DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output``, core
-extracted). A DC load current of 1.05 nA moves VREF by 0.5 %, which is the
+DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output`` on commit
+df20603, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %, which is the
 largest load that VREF can drive within its accuracy. A resistive load must
 therefore exceed about 700 MOhm. VREF is meant for a capacitive load, such
 as a sampling capacitor or the gate of a buffer. A load that draws current
@@ -265,7 +265,8 @@ needs a buffer of its own.
 7 Noise
 =======
 
-The output bench runs ``.noise`` at tt about the settled state and gives
+The output bench runs ``.noise`` at tt about the settled state and gives,
+on commit df20603,
 80.8 uV rms at VREF from 10 Hz to 100 kHz and 998 nV/rtHz at 1 kHz. This
 is an estimate for transistors only. The bench's resistor check reads a
 lone res_xhigh_po unit at 0.076 of its thermal noise, which is the noise of
@@ -295,7 +296,8 @@ VREF has a sigma of 2.89 mV over 100 fixed-seed mismatch samples at tt,
 The amplifier's input offset reaches VREF amplified about sevenfold, and
 it is held near 0.35 mV sigma by a 720 um2 input pair. At ss_cold the same
 bench gives 3.20 mV over 100 samples (``make mismatch-cold``, recorded in
-``doc/notes.rst``). The histogram below is from ``make plots``.
+``doc/notes.rst``). The histogram below is from ``make plots`` on the
+sources of commit df20603.
 
 .. image:: mismatch.png
 
@@ -304,7 +306,8 @@ bench gives 3.20 mV over 100 samples (``make mismatch-cold``, recorded in
 
 The figure shows VREF against temperature at three corners, on
 transistors and from the fitted model, with and without the kit's resistor
-temperature coefficient (model bench, ``make plots``, core extracted).
+temperature coefficient (model bench, ``make plots`` on the sources of
+commit df20603, core extracted).
 
 .. image:: vref_temperature.png
 
@@ -377,7 +380,7 @@ within the figure of section 4. Its amplifier gain (2e4) and bandwidth
 supply rejection, noise or mismatch. Its wake-up is faster and cleaner than
 the transistors', because the amplifier's overshoot at wake-up is not
 modelled. Over 1,000 frames of power-down and wake-up at tt
-(``make model-frames``) it gives EN to READY of 13.6 us to 14.6 us and a VREF
+(``make model-frames`` on commit df20603, ``doc/notes.rst`` 3.4) it gives EN to READY of 13.6 us to 14.6 us and a VREF
 error at READY of at most 0.0007 %, against 14.2 us and 0.14 % on
 transistors.
 

@@ -11,7 +11,7 @@ readyref design notes
 
 Each failure met during design is kept here with its cause and its fix.
 Every figure in items 1.1 to 1.25 is from a schematic simulation, and
-1.28 and 1.29 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
+1.28, 1.29 and 1.31 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
 block runs made while the cells were designed, outside the project's
 benches: the amplifier, bias and start-up cells alone, with ideal sources
 and kit resistors standing in for their neighbours. Items 1.20 and 1.21
@@ -587,3 +587,26 @@ rises at 1.564 V at mean plus three sigma. A first run of 100 samples at
 ff, low resistors, -40 C gave a rising supply condition of 1.394 V with a
 sigma of 16 mV and a hysteresis of 62 to 72 mV.
 
+3.4 Model over 1,000 frames
+---------------------------
+
+``make model-frames`` fits the model at tt through the model bench and runs
+it with the co-simulated sequencer over 1,000 frames of 40 us with EN high
+and 10.37 us with EN low, so that EN's rise walks through the clock
+period. On the sources of commit df20603, EN to READY lay between 13.6 us
+and 14.6 us (mean 14.07 us, read on a 0.1 us grid), and VREF when READY
+rose lay within 0.0007 % of its value at the end of the frame, which was
+751.259 mV to 751.262 mV. No frame failed. The model's wake-up is cleaner
+than the transistors' (0.14 % at READY in the wake bench), because it
+leaves out the amplifier's overshoot (1.25), so this record shows the
+sequencer's timing over the clock phase and not the error budget.
+
+3.5 Output impedance and noise
+------------------------------
+
+``make output`` runs the output bench at tt with the core extracted. On
+commit df20603 it gave an output impedance of 3.59 MOhm at DC and
+3.50 MOhm at 1 kHz, so 1.05 nA of DC load moves VREF by 0.5 %. ``.noise``
+gave 80.8 uV rms from 10 Hz to 100 kHz and 998 nV/rtHz at 1 kHz, for the
+transistors and the resistors' heads only, because the res_xhigh_po body
+is silent (2.5). The datasheet adds the bodies' thermal noise by hand.

@@ -43,7 +43,7 @@ The sources are laid out as follows.
 
 The table below gives each row twice: with the core as a schematic and with readyref_core drawn and extracted. Worst is the worst of tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and, for the extracted column, the crossing ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), which the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each of those corners.
 
-- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit ddb0b8f, 2026-12-25. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
+- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit df20603, 2026-12-25, which gave the same analog figures as the earlier run on ddb0b8f. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
 - Schematic: `signoff sim --schematic` of `signoff/readyref.toml` at the three corners of the specification, on commit 1ddf4c8 for every row but wake-up and dip, on commit 9db3a3f for the wake-up rows and on commit 5bb38c1 for the dip row. The circuits and benches of those commits equal the present ones for the rows they give. The core's schematic here carries no estimated wire loads.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Status |
@@ -64,15 +64,18 @@ The table below gives each row twice: with the core as a schematic and with read
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
 | Active supply current | at most 25 uA | 12.4 uA (tt) | 12.4 uA (tt) | met |
 | Power-down current | at most 100 nA | 4.6 nA (ff_hot) | 6.1 nA (ff_hot) | met |
-| Model against transistors | at most 3 mV | | | not built (`signoff/pending`) |
-| Sequencer testbench and reset test | 0 failures | | | not built (`signoff/pending`) |
-| Sequencer flow: routing, setup, hold | 0 violations, slack at least 0 | | | not built (`signoff/pending`) |
+| Model against transistors, -40 to 85 C | at most 3 mV | | 0.671 mV (ss_rlow_hot), 0.46 mV at tt | met (model and extracted core) |
+| Sequencer testbench failures | 0 | | 0 | met (logic, one listed known miss) |
+| Unknown sequencer outputs after reset, Icarus | 0 | | 0 | met (logic) |
+| Sequencer flow: routing violations | 0 | | 0 | met (sky130hd flow) |
+| Sequencer flow: worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.20 ns | met (sky130hd flow) |
+| Sequencer flow: worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.172 ns | met (sky130hd flow) |
 
-The ngspice resistor model leaves out the kit's tc1, so the silicon TC is estimated later, with the model. Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
+The ngspice resistor model leaves out the kit's tc1, so the model bench also gives the silicon estimate with the kit's tc1 and tc2 restored: 49.6 to 57.8 ppm/C over the four corners (53.98 at tt), under the 60 ppm/C of the row, in the same run. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, 1.8 V, from the tc bench run by `make plots` on commit 9db3a3f, 2026-12-25 (core extracted).
+VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) and from the fitted model with and without the kit's resistor tc1, from the model bench run by `make plots` on the sources of commit df20603, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
@@ -104,6 +107,6 @@ The tests build everything from source (netlists, the sequencer model and the co
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 869 s on commit ddb0b8f (2026-12-25), well under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 1262 s on commit df20603 (2026-12-25), under the 30 minutes allowed.
 
-Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Three records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold` and `make pgood-trip`.
+Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Four records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

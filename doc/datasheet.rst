@@ -356,8 +356,9 @@ by ``make``.
 
 The model ``readyref`` has the ports of readyref_analog (VDD, VSS, EN,
 KICK, FAST, VREF, PGOOD) and is written in continuous-time Verilog-A for
-OpenVAF. It holds the PTAT current from VT ln 8 over R1, VEB of Q1 from a
-saturation current fitted over temperature, VO as VEB plus the R2/R1 term,
+OpenVAF. It holds the PTAT current from nf VT ln(area2) over R1, with the
+area ratio area2 fitted near 8, VEB of Q1 from a saturation current fitted
+over temperature, VO as VEB plus the R2/R1 term,
 the divider, the filter with its bypass, the start-up, PGOOD, the supply
 current and power-down. The model bench (``make model`` at tt, and every
 corner in CI) simulates the PNP branches, the resistor units, the filter
@@ -422,13 +423,21 @@ by LVS of readyref_core), the filter's pull-down gated by FASTB in place of
 ENB (by the model's agreement with the transistors) and a synchroniser
 stage dropped from the sequencer (by its testbench).
 
-14 Open items
-=============
+14 Open items and limits
+========================
 
-The items below stand open in ``signoff/pending``.
+The item below stands open in ``signoff/pending``.
 
 - A READY flop that powers up set while PGOOD is still low is cleared only
   through the synchroniser, within three clocks, and stays set if the
-  clock is stopped. The fix needs the supply condition of readyref_start
-  as an asynchronous reset of its own. The sequencer testbench shows this
-  as its one known miss.
+  clock is stopped. The fix needs a supply condition of readyref_start
+  that starts low and acts as an asynchronous reset of its own. The
+  sequencer testbench shows this as its one known miss.
+
+The limits below lie outside the supply range and are not repaired. They
+were found by simulation in decks outside the project (design review,
+R4.2 to R4.4). With the clock stopped after READY, a supply sagging to
+1.36 V to 1.45 V leaves READY high for over 100 us with VREF up to 4.9 %
+low, and a dip of a few microseconds to 0.4 V to 0.7 V leaves READY high
+through the dip. On a slow supply fall at ss, -40 C, PGOOD falls at
+1.434 V, after VREF has left its 0.5 % band at 1.454 V.

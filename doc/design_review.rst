@@ -12,9 +12,11 @@ readyref design review
 The plan was reviewed before design work, by reading and hand calculation,
 and a second reading followed (R2). The landed first circuit was then
 reviewed by reading its netlists and by simulating it at crossings of the
-ranges (R3). The table below gives each finding with its
-failing case, its severity, the fix that went into the design, and the bench
-or run that covers it.
+ranges (R3). A proposed repair of the READY flop that powers up set was
+reviewed before it was built (R4), by reading and by simulation in decks
+outside the project, which are not kept. The table below gives each finding
+with its failing case, its severity, the fix that went into the design, and
+the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +150,40 @@ or run that covers it.
      - low
      - The bridge drives the deck's vdd.
      - ``wake`` bench at every corner
+   * - R4.1
+     - Proposed repair SUPPLY_OK = NOR(S, UB) as an asynchronous reset of
+       the sequencer. On a 1 us ramp at every corner S starts at 0 V and
+       its pull-up is slow, and U reads high before the bias starts, so
+       SUPPLY_OK rises at 1.03 to 1.34 V with the bias off and stays high
+       for 1.4 to 3.7 us. A flop set at power-up was still cleared, by an
+       earlier window in which UB is high, not by the bias sense.
+     - low
+     - Not built. The repair needs a bias-running sense that starts in its
+       low state, such as a mirror of VBP into a weak pull-down.
+     - Open (``signoff/pending``, ready_powerup)
+   * - R4.2
+     - Clock stopped after READY, supply sagging to 1.36 to 1.45 V, below
+       the range: READY stays high for 108 to 144 us with VREF 1.1 % to
+       4.9 % low, because PGOOD acts only through the synchroniser once
+       READY is high. This holds for the present sequencer too.
+     - medium, if the guarantee is read to cover brown-outs with the clock
+       stopped
+     - None. The supply range starts at 1.62 V, and the datasheet states
+       the limit.
+     - Datasheet, section 14
+   * - R4.3
+     - Clock stopped, dips of 1 to 5 us to 0.4 to 0.7 V: READY stays high
+       through the dip with VREF 21 % to 32 % off at 0.5 V and below, and
+       is cleared on the recovery.
+     - low
+     - None, as R4.2.
+     - Datasheet, section 14
+   * - R4.4
+     - Slow supply fall at ss, -40 C: VREF leaves its 0.5 % band at 1.454 V
+       and PGOOD falls only at 1.434 V.
+     - low
+     - None, as R4.2, since both lie below the supply range.
+     - Datasheet, section 14
 
 2 Changes to the plan during design
 ===================================

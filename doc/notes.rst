@@ -326,6 +326,17 @@ readyref_start alone, as an asynchronous reset of its own. That is a new
 port of readyref_start and of the sequencer, and it stands open in
 ``signoff/pending`` (ready_powerup).
 
+A first repair, SUPPLY_OK = NOR(S, UB), was reviewed before it was built
+(design review, R4.1) and probed on the analog top level at tt, ss_cold and
+ff_hot over a 1 ms ramp, in a deck outside the project. At ss_cold the bias
+started (S fell) at 0.99 V while U still read high, so SUPPLY_OK was high
+from 0.996 V to 1.016 V with VDD far below the trip, and on a 1 us ramp the
+review found it high with the bias off at every corner it ran, because S
+starts at 0 V. A flop set at power-up was still cleared in every run, by an
+earlier window in which UB is high, which is not a mechanism to rely on.
+The repair needs a bias-running sense that starts low, such as a mirror of
+VBP into a weak pull-down, and was not built.
+
 1.31 Model loop wound up and settled late
 ----------------------------------------
 

@@ -88,6 +88,9 @@ module readyref(vdd, vss, en, kick, fast, vref, pgood);
     bypass = level(V(fast, vss), 0.5 * vdd_v, 0.05);
 
     // PNP branches
+    // With VA - VB held at vos, equal R2 currents give the PTAT current
+    // I = (nf VT ln(area2) - vos) / R1 and VO = VEB1(I) + I R2. The branches
+    // are written out, so that the solver keeps the fitted law of VEB.
     I(va, vss)  <+ is1 * (limexp(V(va, vss) / (nf * vt)) - 1);
     I(ve2, vss) <+ area2 * is1 * (limexp(V(ve2, vss) / (nf * vt)) - 1);
     I(vb, ve2)  <+ V(vb, ve2) / r1;

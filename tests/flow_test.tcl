@@ -11,19 +11,7 @@ set cases $root/tests/cases
 
 source $root/flow/flow_report.tcl
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name  $detail"
-    }
-}
+source $root/tests/report.tcl
 
 # A figure equal to its known answer, sign included
 proc expect_value {name command expected} {
@@ -84,5 +72,4 @@ expect_failure agree_missing  {flow_report::slack $cases/flow_corners_slow_worse
 expect_value   cells_synth    {flow_report::cell_count $cases/flow_synth_stat.txt}        33
 expect_failure cells_garbled  {flow_report::cell_count $cases/flow_corners_garbled.rpt}   "no cell count"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

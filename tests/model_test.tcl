@@ -9,20 +9,9 @@
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases $root/tests/cases
 source $root/model/fit.tcl
+source $root/model/frames.tcl
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name  $detail"
-    }
-}
+source $root/tests/report.tcl
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -168,6 +157,42 @@ report compare_order [near [fit::largest_difference_mv $reversed $reversed_trans
 expect_error compare_missing {fit::largest_difference_mv [dict remove $model 27.0] $transistors} "temperatures differ"
 
 # -----------------------------------------------------------------------------
+# Frames
+# -----------------------------------------------------------------------------
+# Samples of time, EN, READY and VREF. In the long frame EN crosses 0.9 V at
+# 0.5 us and READY at 11.5 us, where VREF reads 0.7485 V against 0.75 V at
+# the frame's end: 11.0 us and 0.2 %. The short frame gives 10.0 us and 0 %.
+# Both orders are read, so the worst is found wherever it lies.
+
+set long_frame {
+    {0      0   0   0}     {1e-6  1.8 0   0.5}   {11e-6 1.8 0   0.747}
+    {12e-6  1.8 1.8 0.750} {20e-6 1.8 1.8 0.75}  {30e-6 1.8 1.8 0.75}
+    {31e-6  0   0   0.75}
+}
+set short_frame {
+    {40e-6  0   0   0}     {41e-6 1.8 0   0.3}   {50e-6 1.8 0   0.75}
+    {51e-6  1.8 1.8 0.75}  {60e-6 1.8 1.8 0.75}  {61e-6 0   0   0.75}
+}
+proc shifted {samples offset} {
+    lmap sample $samples {lreplace $sample 0 0 [expr {[lindex $sample 0] + $offset}]}
+}
+set long_first  [frames::measure [concat $long_frame $short_frame]]
+set short_first [frames::measure [concat [shifted $short_frame -40e-6] [shifted $long_frame 40e-6]]]
+
+report frames_count [expr {[llength $long_first] == 2}] "read [llength $long_first] frames"
+report frames_ready [near [lindex $long_first 0 0] 11.0 1e-9] "got [lindex $long_first 0 0] us"
+report frames_short [near [lindex $long_first 1 0] 10.0 1e-9] "got [lindex $long_first 1 0] us"
+report frames_error [near [lindex $long_first 0 1] 0.2 1e-9] "got [lindex $long_first 0 1] %"
+foreach {name frames} [list long_first $long_first short_first $short_first] {
+    report frames_worst_ready_$name [near [frames::worst $frames 0] 11.0 1e-9] "got [frames::worst $frames 0]"
+    report frames_worst_error_$name [near [frames::worst $frames 1] 0.2 1e-9] "got [frames::worst $frames 1]"
+}
+set no_ready [lmap sample $long_frame {lreplace $sample 2 2 0}]
+expect_error frames_no_ready {frames::measure $no_ready} "never rose"
+expect_error frames_missing  {frames::read_waveform $cases/no_such_file.txt} "cannot read"
+expect_error frames_garbled  {frames::read_waveform $cases/model_garbled.log} "garbled"
+
+# -----------------------------------------------------------------------------
 # Bench without signoff's run folder
 # -----------------------------------------------------------------------------
 
@@ -176,5 +201,4 @@ set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST 
 report bench_no_run [expr {$status != 0 && [string match "*SIGNOFF_DIR is not set*" $output]}] \
     "expected a failure naming SIGNOFF_DIR, got status $status: $output"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

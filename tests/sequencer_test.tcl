@@ -10,19 +10,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases $root/tests/cases
 source $root/tb/run_common.tcl
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name  $detail"
-    }
-}
+source $root/tests/report.tcl
 
 # A figure read as its exact count
 proc expect_figure {name log figure expected} {
@@ -73,5 +61,4 @@ expect_run_failure seq_broken     sequencer.tcl [list $cases/sequencer_broken.sv
 expect_run_failure reset_broken   reset.tcl     [list $cases/sequencer_broken.sv $scratch/reset] "build failed"
 expect_run_failure seq_arguments  sequencer.tcl {one two three}                                 "usage"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

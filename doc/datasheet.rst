@@ -294,7 +294,8 @@ current is 6.1 nA at ff_hot, 1.98 V, 85 C (idd bench, core extracted).
 VREF has a sigma of 2.89 mV over 100 fixed-seed mismatch samples at tt,
 1.8 V, 27 C, untrimmed (dc bench, core extracted, the run of section 4).
 The amplifier's input offset reaches VREF amplified about sevenfold, and
-it is held near 0.35 mV sigma by a 720 um2 input pair. At ss_cold the same
+it is held near 0.35 mV sigma by a 720 um2 input pair (schematic block
+run, ``doc/notes.rst`` 1.5). At ss_cold the same
 bench gives 3.20 mV over 100 samples (``make mismatch-cold``, recorded in
 ``doc/notes.rst``). The histogram below is from ``make plots`` on the
 sources of commit df20603.
@@ -321,7 +322,8 @@ over the corners (psrr bench, core extracted).
 
 readyref_core, which holds the PNP array, the resistor array and the
 amplifier, is drawn in Magic Tcl (``make layout``). It measures 221.7 um by
-298.8 um (66,256 um2) and is DRC and LVS clean in the run of section 4. The
+298.8 um (66,256 um2) in the GDS of ``make layout`` in the run of
+section 4, and is DRC and LVS clean there. The
 PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies, the
 resistor units are interdigitated with ten dummies, and the input pair is
 drawn ABBA with end dummies. The bias, start-up and filter cells and the

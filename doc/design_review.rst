@@ -53,10 +53,13 @@ the bench or run that covers it.
        so READY can rise with VREF at zero.
      - high
      - The sequencer is reset while EN or PGOOD is low. PGOOD comes from
-       readyref_start.
+       readyref_start. A READY flop that powers up set with the clock
+       stopped is not covered yet (R4.1).
      - ``wake`` bench, second case (EN tied high, 1 ms ramp); the
        ``sequencer`` bench (Verilator testbench with a supply ramp and EN
-       tied high, Icarus reset test with EN high from time zero)
+       tied high, Icarus reset test with EN high from time zero); the
+       stopped-clock case is open in ``signoff/pending`` (ready_powerup) and
+       is the testbench's listed known miss
    * - DR5
      - Power-up with KICK low at ss_cold: a threshold sense on VO releases
        near 0.61 V, below the 0.67 V where the loop climbs on its own.

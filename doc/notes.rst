@@ -403,7 +403,8 @@ ac 0 and are altered to 1 before each noise run. Under a .save list the
 noise analysis saves nothing, so that bench saves every node. A .meas on a
 noise plot is refused, so the densities are read by index, with a check of
 the frequency. The res_xhigh_po body makes no noise in .noise: a lone unit
-gives 0.076 of its thermal noise, which is the noise of its two heads. The
+gives 0.076 of its thermal noise (output bench, ``make output`` on commit
+df20603), which is the noise of its two heads. The
 datasheet adds the bodies' thermal noise by hand.
 
 2.6 Records at duplicate time points
@@ -414,6 +415,25 @@ because every clock edge is a time point, and its reading stopped on a
 division by zero where ngspice writes one time twice. The record now runs
 50 ms, writes the waveform on a 0.1 us grid with ``linearize``, and reads a
 repeated time as a step.
+
+2.7 Sequencer flow constraints
+------------------------------
+
+The first flow run bounded EN and PGOOD with a set_max_delay that ran to
+the output ports, and OpenSTA subtracted the 990 ns output delay from it,
+which gave a false setup slack of -980 ns. The bound now stops at the
+registers' data and clear pins, and EN to KICK and FAST is timed by an
+input delay of 0 against the outputs' budget. OpenSTA took no
+set_timing_derate with -early and -late together, so the SDC has one line
+for each.
+
+2.8 Plots in a multiplot
+------------------------
+
+gnuplot reads no inline data inside a multiplot, so the first run of
+``make plots`` stopped at the VREF plot. The points of each corner now go in a
+datablock ahead of the multiplot, and enhanced text is off, because it
+turned the underscores of corner names into subscripts.
 
 3 Records outside CI
 ====================

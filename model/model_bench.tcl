@@ -50,9 +50,30 @@ foreach {source target} [list $env(SIGNOFF_HEADER) header.spice $env(SIGNOFF_NET
     if {[file normalize $source] ne [file normalize $target]} {file copy -force $source $target}
 }
 file copy -force $root/spice/readyref_analog.spice readyref_analog.spice
-foreach deck {blocks loop_block transistors model} {
+foreach deck {blocks loop_block model} {
     file copy -force $root/model/$deck.sp $deck.sp
 }
+
+# The transistors run the tc bench's own deck. Its include of the analog top
+# level gives way to the corner's header and cells, and its vdd to the
+# corner's, as signoff does for a plain deck.
+set file [open $root/benches/tc.sp]
+set lines [split [read $file] "\n"]
+close $file
+set include [lsearch -exact $lines {.include ../spice/readyref_analog.spice}]
+set supply  [lsearch -regexp $lines {^\.param vdd=\S+$}]
+if {$include < 0 || $supply < 0} {fail "benches/tc.sp lacks its include of the analog top level or its vdd"}
+set lines [lreplace $lines $supply $supply]
+set lines [lreplace $lines $include $include \
+    .include\ header.spice .include\ cells.spice .include\ readyref_analog.spice]
+set file [open transistors.sp w]
+puts -nonewline $file [join $lines "\n"]
+close $file
+
+# One thread for each ngspice run
+set file [open .spiceinit w]
+puts $file "set num_threads=1"
+close $file
 
 proc simulate {deck} {
     if {[catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]} {
@@ -130,7 +151,7 @@ if {![file exists readyref.osdi]} {fail "openvaf wrote no readyref.osdi"}
 set transistors [simulate transistors]
 set model       [simulate model]
 
-set transistor_points [read_records $transistors transistor_point 1]
+set transistor_points [read_records $transistors tc_point 1]
 set model_points      [read_records $model model_point 1]
 set silicon_points    [read_records $model silicon_point 1]
 if {[catch {fit::largest_difference_mv $model_points $transistor_points} error_mv]} {fail $error_mv}

@@ -205,7 +205,7 @@ come from the fitted Verilog-A model in the same run.
      - 0.46
      - 0.67
      - mV
-     - model and extracted, model bench
+     - model and extracted, model bench on dd591f8
 
 The wake-up figures include the rows at 1.62 V, -40 C and 85 C. ngspice
 drops the temperature coefficient of the res_xhigh_po body, so the

@@ -64,14 +64,14 @@ The table below gives each row twice: with the core as a schematic and with read
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
 | Active supply current | at most 25 uA | 12.4 uA (tt) | 12.4 uA (tt) | met |
 | Power-down current | at most 100 nA | 4.6 nA (ff_hot) | 6.1 nA (ff_hot) | met |
-| Model against transistors, -40 to 85 C | at most 3 mV | | 0.671 mV (ss_rlow_hot), 0.46 mV at tt | met (model and extracted core) |
+| Model against transistors, -40 to 85 C | at most 3 mV | | 0.673 mV (ss_rlow_hot), 0.462 mV at tt | met (model and extracted core; run on dd591f8) |
 | Sequencer testbench failures | 0 | | 0 | met (logic, one listed known miss) |
 | Unknown sequencer outputs after reset, Icarus | 0 | | 0 | met (logic) |
 | Sequencer flow: routing violations | 0 | | 0 | met (sky130hd flow) |
 | Sequencer flow: worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.20 ns | met (sky130hd flow) |
 | Sequencer flow: worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.172 ns | met (sky130hd flow) |
 
-The ngspice resistor model leaves out the kit's tc1, so the model bench also gives the silicon estimate with the kit's tc1 and tc2 restored: 49.6 to 57.8 ppm/C over the four corners (53.98 at tt), under the 60 ppm/C of the row, in the same run. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
+The ngspice resistor model leaves out the kit's tc1, so the model bench also gives the silicon estimate with the kit's tc1 and tc2 restored: 49.6 to 57.8 ppm/C over the four corners (53.98 at tt), under the 60 ppm/C of the row, from the model in the runs on df20603 and dd591f8. Since dd591f8 the model bench runs the tc bench's own deck for the transistors and one thread a run, which moved the model's agreement by at most 3 uV; every other figure of that run equals the one in the table. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
@@ -107,6 +107,6 @@ The tests build everything from source (netlists, the sequencer model and the co
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 1262 s on commit df20603 and 1026 s on commit eefed52 (2026-12-25), with the same figures, under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 1262 s on commit df20603, 1026 s on commit eefed52 and 988 s on commit dd591f8 (2026-12-25), with the same figures but for the model's agreement (see section 2), under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Four records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

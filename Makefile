@@ -18,15 +18,12 @@ MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 
 .PHONY: all netlists lvs-netlists sequencer layout test measure-test wake headroom plots clean
-.PHONY: crossings pgood-trip mismatch-cold layout-png sequencer-tb flow model output model-frames
+.PHONY: crossings pgood-trip mismatch-cold mismatch-seeds layout-png sequencer-tb flow model output model-frames
 all: netlists lvs-netlists sequencer layout
 
 # -----------------------------------------------------------------------------
 # Schematics and netlists
 # -----------------------------------------------------------------------------
-
-xschem/readyref_core.sch: scripts/readyref_core_sch.tcl xschem/readyref_amp.sym
-	tclsh $< > $@.new && mv $@.new $@
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 lvs-netlists: $(CELLS:%=build/lvs/%.spice)
@@ -82,6 +79,7 @@ measure-test:
 	tclsh tests/model_test.tcl
 	tclsh tests/sequencer_test.tcl
 	tclsh tests/flow_test.tcl
+	tclsh tests/silicon_test.tcl
 
 test: all measure-test
 	signoff run -j $(JOBS) signoff/readyref_core.toml
@@ -127,6 +125,18 @@ pgood-trip: all
 mismatch-cold: all
 	signoff sim -j $(JOBS) --samples 100 --out build/mismatch-cold signoff/readyref.toml dc --corner ss_cold
 
+# The row's seed set and four more, 100 samples each at the typical corner,
+# pooled, because one set of 100 can sit well off the spread.
+MISMATCH_SEEDS := 2 3 4 5
+
+mismatch-seeds: all
+	signoff sim -j $(JOBS) --samples 100 --out build/mismatch-seeds/row signoff/readyref.toml dc --corner tt
+	for seed in $(MISMATCH_SEEDS); do \
+	    signoff sim -j $(JOBS) --samples 100 --seed $$seed --out build/mismatch-seeds/$$seed signoff/readyref.toml dc --corner tt || exit 1; \
+	done
+	tclsh scripts/pooled_sigma.tcl vref_sigma build/mismatch-seeds/row/spec/values.csv \
+	    $(MISMATCH_SEEDS:%=build/mismatch-seeds/%/spec/values.csv) | tee build/mismatch-seeds/pooled.txt
+
 # 1,000 frames of power-down and wake-up with the fitted model and the
 # co-simulated sequencer, at the typical corner.
 model-frames: model
@@ -140,7 +150,7 @@ layout-png: layout
 # The plots are committed; gnuplot draws them.
 plots: all
 	signoff sim -j 3 --out build/plots-typical signoff/readyref.toml tc ramp wake --corner tt
-	signoff sim -j 6 --out build/plots-corners signoff/readyref.toml model psrr --corner tt,ss_cold,ff_hot
+	signoff sim -j 6 --out build/plots-corners signoff/readyref.toml model silicon psrr --corner tt,ss_cold,ff_hot
 	signoff sim -j $(JOBS) --samples 100 --out build/plots-mismatch signoff/readyref.toml dc --corner tt
 	tclsh scripts/plots.tcl build/plots-typical build/plots-corners build/plots-mismatch doc
 

@@ -27,8 +27,8 @@ xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 itest   0       vref   dc 0 ac 1
 
 * A lone core unit fed by a noiseless current source. Its output noise
-* must equal the thermal noise of its resistance at 27 C (make output runs
-* the typical corner), which a silent behavioural body would not give.
+* must equal the thermal noise of its resistance, which a silent
+* behavioural body would not give.
 iunit   0       unit   dc 1n ac 0
 xunit   unit    0      0  sky130_fd_pr__res_xhigh_po_5p73 l=25.8
 
@@ -77,7 +77,7 @@ echo "density_1k_nv = $&density_1k_nv"
 alter iunit acmag = 1
 noise v(unit) iunit lin 3 1k 3k
 let unit_density = noise3.onoise_spectrum[0]
-let thermal = sqrt(4 * 1.380649e-23 * (273.15 + 27) * $unit_ohm)
+let thermal = sqrt(4 * 1.380649e-23 * (273.15 + $temp) * $unit_ohm)
 let resistor_noise_ratio = unit_density / thermal
 echo "resistor_noise_ratio = $&resistor_noise_ratio"
 

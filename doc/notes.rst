@@ -11,7 +11,7 @@ readyref design notes
 
 Each failure met during design is kept here with its cause and its fix.
 Every figure in items 1.1 to 1.25 is from a schematic simulation, and
-1.28, 1.29 and 1.31 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
+1.28, 1.29, 1.31 and 1.32 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
 block runs made while the cells were designed, outside the project's
 benches: the amplifier, bias and start-up cells alone, with ideal sources
 and kit resistors standing in for their neighbours. Items 1.20 and 1.21
@@ -354,6 +354,60 @@ fit takes VO / gain from the measured VA - VB, so that the model's finite
 gain is not counted twice. The model bench then gave 0.46 mV at tt (a run
 of ``model/model_bench.tcl`` in a scratch folder on the committed decks).
 
+1.32 Temperature coefficient on silicon over the limit
+-----------------------------------------------------
+
+With the core's R2 at 39.5 units a side, the tc bench read about 20 ppm/C,
+but ngspice drops the temperature coefficient of the res_xhigh_po body.
+With that coefficient restored in a copy of the kit's resistor models, the
+same deck read 62 ppm/C at tt under the combined library's reading (tc1 =
+-2.47e-3 at 2 kOhm per square) and 40 ppm/C under the device library's
+(tc1 = -1.47e-3), over the specification's 60 ppm/C in the first case.
+R1 falls with temperature on silicon, so the branch current rises faster
+than absolute temperature and the PTAT term outweighs VEB's slope. R2 at
+39.5 units had been set half way between the zero-slope ratio of ngspice
+and a silicon estimate of the model, whose area term is fixed over
+temperature and which read the silicon figure up to 11 ppm/C low.
+
+A sweep of R2 at tt on the schematic, in decks made from the tc bench
+outside the project and not kept, gave the box coefficients below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - R2 units a side
+     - Combined reading (ppm/C)
+     - Device library reading (ppm/C)
+     - ngspice, no body coefficient (ppm/C)
+   * - 39.5
+     - 62.0
+     - 40.3
+     - 20.0
+   * - 39
+     - 43.8
+     - 25.5
+     - 20.0
+   * - 38.5
+     - 25.3
+     - 14.3
+     - 32.6
+   * - 38
+     - 12.1
+     - 22.0
+     - 47.8
+
+R2 is now 38.5 units a side (R2/R1 = 9.625), which keeps both of the
+kit's readings near 25 ppm/C or below and ngspice's own figure below
+35 ppm/C. Two units fewer lowered VREF by 8.3 mV, and R3 went from 19 to
+18.5 units to bring it back (R4 + R5 over the divider, 30/48.5). The same
+decks at the other three corners gave 23.0 to 24.9 ppm/C (combined),
+13.2 to 14.2 ppm/C (device library), 31.2 to 33.7 ppm/C (ngspice) and
+VREF at 27 C of 0.7500 to 0.7511 V. The silicon bench now runs this
+comparison at every corner in CI, and rows of the project's own hold both
+readings to 60 ppm/C. ngspice's own figure is above the stretch row's
+30 ppm/C now, because the design is centred on silicon.
+
 2 Tool failures
 ===============
 
@@ -434,6 +488,19 @@ gnuplot reads no inline data inside a multiplot, so the first run of
 ``make plots`` stopped at the VREF plot. The points of each corner now go in a
 datablock ahead of the multiplot, and enhanced text is off, because it
 turned the underscores of corner names into subscripts.
+
+2.9 Coefficients on a behavioural resistor
+------------------------------------------
+
+ngspice applies tc1 and tc2 written on a behavioural resistor, but about
+its own tnom of 27 C, where the kit's models state them about 25 C, and it
+ignores dtemp on such an element. A lone unit with the kit's coefficients
+written on it read 9126.3 Ohm at 27 C, the kit's value at 25 C. The
+restored copies of the silicon bench therefore expand the kit's
+polynomial about 27 C and fold its value at 27 C into the expression, and
+the bench checks a lone unit against the polynomial at -40 C and 85 C
+before it uses a copy. Written as a plain resistor at its zero-bias value,
+the body also gets its thermal noise back.
 
 3 Records outside CI
 ====================

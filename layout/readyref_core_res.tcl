@@ -40,27 +40,36 @@ namespace eval ::res {
     # Floorplan
     # ==========================================================================
 
-    # Active columns 0-9 hold R3 and R4/R5, 10-26 hold R2A (A), R2B (B) and R1.
-    # A and B alternate in column pairs mirrored about column 18, where R1
-    # (rows 1-4) and the parallel unit of A (row 0) sit.  The parallel unit
-    # of B is at row 0 of column 9.
-    variable a_columns {24 23 20 19 12 13 16 17}
-    variable b_columns {26 25 22 21 15 14 11 10}
+    # Active columns 0-9 hold the divider, R3 in the pairs {2 3} {6 7} and
+    # R4 with R5 in {0 1} {4 5} {8 9}, so that both sit on column 4.5.
+    # Columns 10-26 hold R2A (A) and R2B (B), alternating in column pairs
+    # mirrored about column 18, where R1 takes rows 1-4 over a dummy.
     variable top_pairs {{0 1} {2 3} {4 5} {6 7} {8 9} {10 11} {12 13} {14 15}
                         {16 17} {19 20} {21 22} {23 24} {25 26}}
-    variable bottom_pairs {{1 2} {3 4} {5 6} {7 8} {9 10} {17 18}}
+    variable bottom_pairs  {{6 7} {7 8} {14 15} {16 17}}
+    variable inner_dummies {{18 0}}
 
-    # Bottom channel nets: head stubs (active columns) and pins (boundaries)
+    # R3, R2B and R2A each end in two parallel units in row 0 of one column
+    # pair, named by its left column.  That column's string starts at row 1,
+    # so its lower end comes down the column's left edge to the channel.
+    variable parallel_pairs {6 14 16}
+
+    # Bottom channel nets: head stubs (active columns), risers (left columns
+    # of parallel pairs), pins (boundaries) and side descents
     variable channel_nets {
-        A1  {columns {23 20}}
-        A2  {columns {19 12}}
-        A3  {columns {13 16}}
-        B1  {columns {25 22}}
-        B2  {columns {21 15}}
-        B3  {columns {14 11}}
-        VFB {columns {0 24 26} pins {8}}
-        VA  {columns {17} pins {4 27}}
-        VB  {columns {10} side right}
+        A1   {columns {23 20}}
+        A2   {columns {19 12}}
+        A3   {columns {13} risers {16}}
+        B1   {columns {25 22}}
+        B2   {columns {21 11}}
+        B3   {columns {10} risers {14}}
+        R3   {columns {3} risers {6}}
+        R4_1 {columns {9 5}}
+        R4_2 {columns {4 0}}
+        VFB  {columns {2 24 26} pins {8}}
+        VA   {columns {17} pins {4 27}}
+        VB   {columns {15} side right}
+        VRAW {columns {7} side left}
     }
 
     # ==========================================================================
@@ -205,6 +214,33 @@ namespace eval ::res {
         return $result
     }
 
+    # Descent on the left (VRAW) or right (VB) side of the array
+    proc side_x {side} {
+        variable columns
+        variable side_inner
+        variable side_width
+        if {$side eq "left"} {
+            return [expr {$side_inner + $side_width / 2.0}]
+        }
+        return [expr {[boundary_x [expr {$columns + 2}]] + 1.4}]
+    }
+
+    # Where a channel net meets its track
+    proc stub_xs {spec} {
+        set xs {}
+        if {[dict exists $spec columns]} {
+            foreach column [dict get $spec columns] {lappend xs [centre_x $column]}
+        }
+        if {[dict exists $spec risers]} {
+            foreach column [dict get $spec risers] {lappend xs [boundary_x [expr {$column + 1}]]}
+        }
+        if {[dict exists $spec pins]} {
+            foreach index [dict get $spec pins] {lappend xs [boundary_x $index]}
+        }
+        if {[dict exists $spec side]} {lappend xs [side_x [dict get $spec side]]}
+        return $xs
+    }
+
     proc add_pin {net x1 y1 x2 y2} {
         paint_box metal2 $x1 $y1 $x2 $y2
         box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -225,35 +261,22 @@ namespace eval ::res {
     proc draw {} {
         variable rows
         variable columns
-        variable pitch_x
-        variable pitch_y
-        variable origin_x
-        variable origin_y
-        variable a_columns
-        variable b_columns
         variable top_pairs
         variable bottom_pairs
+        variable inner_dummies
+        variable parallel_pairs
         variable channel_nets
         variable stub_width
         variable side_outer
-        variable side_inner
         variable side_width
-        variable track_width
+        variable origin_y
 
         load readyref_core_res
 
         # Track plan
         set spans {}
-        set right_side [expr {[boundary_x [expr {$columns + 2}]] + 1.4}]
         foreach {net spec} $channel_nets {
-            set xs {}
-            if {[dict exists $spec columns]} {
-                foreach column [dict get $spec columns] {lappend xs [centre_x $column]}
-            }
-            if {[dict exists $spec pins]} {
-                foreach index [dict get $spec pins] {lappend xs [boundary_x $index]}
-            }
-            if {[dict exists $spec side]} {lappend xs $right_side}
+            set xs [stub_xs $spec]
             lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
         set tracks [assign_tracks $spans]
@@ -261,12 +284,11 @@ namespace eval ::res {
         set origin_y [expr {[track_y $track_count] + 1.0}]
 
         # Units
-        set last [expr {$columns + 1}]
         set dummies 0
         for {set row 0} {$row < $rows} {incr row} {
             for {set active -1} {$active <= $columns} {incr active} {
                 unit R_${row}_[expr {$active + 1}] $active $row
-                if {$active < 0 || $active == $columns} {
+                if {$active < 0 || $active == $columns || [list $active $row] in $inner_dummies} {
                     tie $active $row top
                     tie $active $row bottom
                     incr dummies
@@ -275,14 +297,12 @@ namespace eval ::res {
         }
         set ::res::dummy_count $dummies
 
-        # Column links (series chains run up and down every column)
-        foreach active [concat {0 1 2 3 4 5 6 7 8} $a_columns $b_columns] {
-            for {set row 0} {$row < $rows - 1} {incr row} {
-                vertical_link $active $row
-            }
-        }
-        foreach active {9 18} {
-            for {set row 1} {$row < $rows - 1} {incr row} {
+        # Column links
+        # Riser columns and R1 start at row 1, so their row 0 is not linked up.
+        set raised [concat $parallel_pairs [lmap dummy $inner_dummies {lindex $dummy 0}]]
+        for {set active 0} {$active < $columns} {incr active} {
+            set first [expr {$active in $raised ? 1 : 0}]
+            for {set row $first} {$row < $rows - 1} {incr row} {
                 vertical_link $active $row
             }
         }
@@ -294,24 +314,29 @@ namespace eval ::res {
         foreach pair $bottom_pairs {
             horizontal_link [lindex $pair 0] 0 bottom
         }
-        horizontal_link 9 0 top
-        horizontal_link 17 0 top
-
-        # R4/R5 end on VSS
-        tie 9 1 bottom
+        foreach left $parallel_pairs {
+            horizontal_link $left 0 top
+        }
 
         # Bottom channel
         set w [expr {$stub_width / 2.0}]
         foreach {net spec} $channel_nets {
             set index [dict get $tracks $net]
             set y [track_y $index]
-            set xs {}
             if {[dict exists $spec columns]} {
                 foreach column [dict get $spec columns] {
                     lassign [head_via $column 0 bottom] x hy
                     paint_box metal2 [expr {$x - $w}] $y [expr {$x + $w}] [expr {$hy + $w}]
                     via2_at $x $y
-                    lappend xs $x
+                }
+            }
+            if {[dict exists $spec risers]} {
+                foreach column [dict get $spec risers] {
+                    lassign [head_via $column 1 bottom] hx hy
+                    set x [boundary_x [expr {$column + 1}]]
+                    paint_box metal2 [expr {$x - $w}] [expr {$hy - $w}] [expr {$hx + $w}] [expr {$hy + $w}]
+                    paint_box metal2 [expr {$x - $w}] $y [expr {$x + $w}] [expr {$hy + $w}]
+                    via2_at $x $y
                 }
             }
             if {[dict exists $spec pins]} {
@@ -319,25 +344,22 @@ namespace eval ::res {
                     set x [boundary_x $boundary]
                     add_pin $net [expr {$x - 0.6}] 0 [expr {$x + 0.6}] $y
                     via2_at $x $y
-                    lappend xs $x
                 }
             }
             if {[dict exists $spec side]} {
-                via2_at $right_side $y
-                lappend xs $right_side
+                set x [side_x [dict get $spec side]]
+                if {[dict get $spec side] eq "left"} {
+                    add_pin $net [expr {$x - $side_width / 2.0}] 0 [expr {$x + $side_width / 2.0}] $y
+                }
+                via2_at $x $y
             }
+            set xs [stub_xs $spec]
             track $index [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
         }
 
-        # VRAW escape (R3 to R4 link) along the first row gap to the left side
-        set gap [gap_y 1]
-        set x [centre_x 3]
-        paint_box via1 [expr {$x - 0.4}] [expr {$gap - 0.4}] [expr {$x + 0.4}] [expr {$gap + 0.4}]
-        paint_box metal2 $side_inner [expr {$gap - 0.6}] [expr {$x + 0.6}] [expr {$gap + 0.6}]
-        paint_box metal2 $side_inner 0.0 [expr {$side_inner + $side_width}] [expr {$gap + 0.6}]
-        add_pin VRAW $side_inner 0 [expr {$side_inner + $side_width}] 1.2
-
         # VB escape (R1 bottom end) along the first row gap to the right side
+        set gap [gap_y 1]
+        set right_side [side_x right]
         lassign [head_via 18 1 bottom] x hy
         paint_box metal2 [expr {$x - 0.6}] [expr {$gap - 0.6}] [expr {$x + 0.6}] [expr {$hy + 0.6}]
         paint_box metal2 [expr {$x - 0.6}] [expr {$gap - 0.6}] [expr {$right_side + 0.6}] [expr {$gap + 0.6}]
@@ -362,6 +384,13 @@ namespace eval ::res {
         paint_box metal1 [expr {$x - 0.6}] [expr {$ring - 0.9}] [expr {$x + 0.6}] [expr {$ring - 0.1}]
         paint_box via1 [expr {$x - 0.3}] [expr {$ring - 0.8}] [expr {$x + 0.3}] [expr {$ring - 0.2}]
         add_pin VSS [expr {$x - 0.6}] 0 [expr {$x + 0.6}] [expr {$ring - 0.1}]
+
+        # R5 lower end on the tap
+        # The end is joined to the tap in metal1 under the ring, so that R5's
+        # current reaches the VSS pin without passing through the rings.
+        lassign [head 1 0 bottom] x1 y1 x2 y2
+        paint_box metal1 $x1 [expr {$ring - 0.9}] $x2 [expr {$y1 + 0.1}]
+        paint_box metal1 [expr {$x - 0.6}] [expr {$ring - 0.9}] [expr {$x1 + 0.1}] [expr {$ring - 0.1}]
 
         # Extent
         select top cell

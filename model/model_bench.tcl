@@ -9,6 +9,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/model/fit.tcl
+source $root/scripts/deck.tcl
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -54,20 +55,10 @@ foreach deck {blocks loop_block model} {
     file copy -force $root/model/$deck.sp $deck.sp
 }
 
-# The transistors run the tc bench's own deck. Its include of the analog top
-# level gives way to the corner's header and cells, and its vdd to the
-# corner's, as signoff does for a plain deck.
-set file [open $root/benches/tc.sp]
-set lines [split [read $file] "\n"]
-close $file
-set include [lsearch -exact $lines {.include ../spice/readyref_analog.spice}]
-set supply  [lsearch -regexp $lines {^\.param vdd=\S+$}]
-if {$include < 0 || $supply < 0} {fail "benches/tc.sp lacks its include of the analog top level or its vdd"}
-set lines [lreplace $lines $supply $supply]
-set lines [lreplace $lines $include $include \
-    .include\ header.spice .include\ cells.spice .include\ readyref_analog.spice]
+# The transistors run the tc bench's own deck.
+if {[catch {deck::from_bench $root/benches/tc.sp header.spice cells.spice} text]} {fail $text}
 set file [open transistors.sp w]
-puts -nonewline $file [join $lines "\n"]
+puts -nonewline $file $text
 close $file
 
 # One thread for each ngspice run
@@ -76,15 +67,7 @@ puts $file "set num_threads=1"
 close $file
 
 proc simulate {deck} {
-    if {[catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]} {
-        fail "ngspice failed on $deck.sp: $message"
-    }
-    set file [open $deck.log]
-    set text [read $file]
-    close $file
-    foreach line [split $text "\n"] {
-        if {[regexp {^Error} $line]} {fail "$deck.sp: $line"}
-    }
+    if {[catch {deck::simulate $deck} text]} {fail $text}
     return $text
 }
 

@@ -27,8 +27,8 @@ module readyref(vdd, vss, en, kick, fast, vref, pgood);
   parameter real tc2    = 0;
   parameter real tnomr  = 25;
   parameter real units1 = 4      from (0:inf);
-  parameter real units2 = 39.5   from (0:inf);
-  parameter real units3 = 19     from (0:inf);
+  parameter real units2 = 38.5   from (0:inf);
+  parameter real units3 = 18.5   from (0:inf);
   parameter real units4 = 30     from (0:inf);
   parameter real rf     = 3.5e6  from (0:inf);
   parameter real rfast  = 5e3    from (0:inf);

@@ -4,8 +4,8 @@
 # =============================================================================
 #
 # Usage: tclsh scripts/plots.tcl TYPICAL CORNERS MISMATCH DOC
-# TYPICAL holds the tc, ramp and wake benches at tt, CORNERS the model and
-# psrr benches at tt, ss_cold and ff_hot, and MISMATCH the dc bench with
+# TYPICAL holds the tc, ramp and wake benches at tt, CORNERS the model,
+# silicon and psrr benches at tt, ss_cold and ff_hot, and MISMATCH the dc bench with
 # 100 samples at tt, each a folder that "signoff sim --out" filled. Writes
 # the PNG files in DOC through gnuplot.
 
@@ -36,7 +36,20 @@ set names {tt ss_cold ff_hot}
 # VREF against temperature, transistors and model
 # -----------------------------------------------------------------------------
 # The model bench writes each temperature with the transistors, the fitted
-# model and the model with the kit's resistor temperature coefficient.
+# model and the model with the kit's resistor temperature coefficient. The
+# silicon bench's tc decks give the transistors with that coefficient
+# restored, under each of the kit's two readings.
+
+proc tc_points {path} {
+    set points ""
+    foreach line [split [read_file $path] "\n"] {
+        if {[regexp {^\s*tc_point\s+(\S+)\s+(\S+)\s*$} $line -> celsius volts]} {
+            append points "$celsius [expr {1e3 * $volts}]\n"
+        }
+    }
+    if {[llength [split [string trim $points] "\n"]] < 7} {fail "fewer than 7 points in $path"}
+    return $points
+}
 
 # gnuplot reads no inline data inside a multiplot, so each corner's points
 # go in a datablock first.
@@ -51,20 +64,27 @@ foreach corner $names {
     }
     if {[llength [split [string trim $points] "\n"]] < 7} {fail "fewer than 7 points in the model run at $corner"}
     append blocks "\$$corner << EOD\n${points}EOD\n"
+    foreach reading {combined libsref} {
+        append blocks "\$${corner}_$reading << EOD\n[tc_points $corners/spec/silicon/$corner/tc_$reading.log]EOD\n"
+    }
     append panels "set title '$corner'
-plot \$$corner using 1:2 with points pt 7 title 'transistors', \$$corner using 1:3 with lines lw 2 title 'model', \$$corner using 1:4 with lines dt 2 title 'model, silicon tc1'
+plot \$$corner using 1:2 with points pt 7 title 'transistors, ngspice', \\
+     \$${corner}_combined using 1:2 with linespoints pt 5 title 'transistors, tc1 restored (combined)', \\
+     \$${corner}_libsref using 1:2 with linespoints pt 9 title 'transistors, tc1 restored (libs.ref)', \\
+     \$$corner using 1:3 with lines lw 2 title 'model', \\
+     \$$corner using 1:4 with lines dt 2 title 'model, tc1 restored (combined)'
 "
 }
 
-gnuplot "set terminal pngcairo size 900,360 font ',9'
+gnuplot "set terminal pngcairo size 1050,420 font ',9'
 set output '$doc/vref_temperature.png'
 $blocks
-set multiplot layout 1,3 title 'VREF against temperature (core extracted, model bench)'
+set multiplot layout 1,3 title 'VREF against temperature (core extracted, model and silicon benches)'
 set xlabel 'Temperature (C)'
 set ylabel 'VREF (mV)'
 set yrange \[745:755\]
 set grid
-set key bottom center
+set key bottom center font ',7'
 $panels
 unset multiplot
 "

@@ -110,5 +110,43 @@ expect_failure pm_no_crossing  phase_margin.tcl $cases/loop_no_crossing.txt "nev
 expect_failure pm_missing      phase_margin.tcl $cases/no_such_file.txt     "cannot read"
 expect_failure pm_garbled      phase_margin.tcl $cases/tc_garbled.log       "garbled"
 
+# -----------------------------------------------------------------------------
+# pooled_sigma.tcl
+# -----------------------------------------------------------------------------
+# Two sets of three samples about 750 mV, with sigmas 1 and 4. Pooled about
+# their common mean, 34 mV2 over 5 degrees of freedom is 2.6077 mV. The
+# least and greatest set sigma are found in both orders of the files.
+
+proc run_pooled {files} {
+    global root cases
+    set paths [lmap name $files {file join $cases $name}]
+    set status [catch {exec tclsh $root/scripts/pooled_sigma.tcl vref_sigma {*}$paths 2>@1} output]
+    return [list $status $output]
+}
+
+proc expect_pooled {name files figure_name expected tolerance} {
+    lassign [run_pooled $files] status output
+    set value [figure $output $figure_name]
+    set ok [expr {$status == 0 && $value ne "" && abs($value - $expected) <= $tolerance}]
+    report $name $ok "expected $figure_name near $expected, got '$value' (exit $status): $output"
+}
+
+proc expect_pooled_failure {name files words} {
+    lassign [run_pooled $files] status output
+    set ok [expr {$status != 0 && [string match -nocase "*$words*" $output]}]
+    report $name $ok "expected a failure saying '$words', got exit $status: $output"
+}
+
+expect_pooled pooled_sigma          {values_narrow.csv values_wide.csv} pooled_sigma 2.6077 0.001
+expect_pooled pooled_count          {values_narrow.csv values_wide.csv} pooled_samples 6 0
+expect_pooled pooled_greatest       {values_narrow.csv values_wide.csv} greatest_set_sigma 4 1e-9
+expect_pooled pooled_greatest_other {values_wide.csv values_narrow.csv} greatest_set_sigma 4 1e-9
+expect_pooled pooled_least          {values_narrow.csv values_wide.csv} least_set_sigma 1 1e-9
+expect_pooled pooled_least_other    {values_wide.csv values_narrow.csv} least_set_sigma 1 1e-9
+expect_pooled_failure pooled_missing {values_narrow.csv no_such_file.csv} "cannot read"
+expect_pooled_failure pooled_garbled {values_narrow.csv values_garbled.csv} "garbled"
+expect_pooled_failure pooled_empty   {values_narrow.csv values_empty.csv} "0 samples"
+expect_pooled_failure pooled_header  {values_narrow.csv tc_rising.log} "not a values.csv header"
+
 puts "$passed passed, $failed failed"
 exit [expr {$hard_failures > 0}]

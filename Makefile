@@ -134,8 +134,8 @@ mismatch-seeds: all
 	for seed in $(MISMATCH_SEEDS); do \
 	    signoff sim -j $(JOBS) --samples 100 --seed $$seed --out build/mismatch-seeds/$$seed signoff/readyref.toml dc --corner tt || exit 1; \
 	done
-	tclsh scripts/pooled_sigma.tcl vref_sigma build/mismatch-seeds/row/spec/values.csv \
-	    $(MISMATCH_SEEDS:%=build/mismatch-seeds/%/spec/values.csv) | tee build/mismatch-seeds/pooled.txt
+	tclsh scripts/pooled_sigma.tcl vref_mv build/mismatch-seeds/row/spec/dc \
+	    $(MISMATCH_SEEDS:%=build/mismatch-seeds/%/spec/dc) | tee build/mismatch-seeds/pooled.txt
 
 # 1,000 frames of power-down and wake-up with the fitted model and the
 # co-simulated sequencer, at the typical corner.

@@ -256,11 +256,15 @@ The wake bench on the commit of section 4 made the figure (core extracted).
 
 VREF leaves the macro through RF, so its output impedance is 3.59 MOhm at
 DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output`` on commit
-df20603, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %, which is the
-largest load that VREF can drive within its accuracy. A resistive load must
-therefore exceed about 700 MOhm. VREF is meant for a capacitive load, such
-as a sampling capacitor or the gate of a buffer. A load that draws current
-needs a buffer of its own.
+df20603, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %,
+which is the largest load that VREF can drive within its accuracy, so a
+resistive load must exceed about 700 MOhm. A capacitor C that is sampled
+at a rate f draws f C VREF on average and acts as a resistance of
+1 / (f C), so f C must stay below about 1.4 nF/s (1.4 fF at 1 MHz). VREF
+can therefore drive the gate of a buffer and nothing that draws current.
+An ADC, a sampling capacitor or a bias network needs a buffer of its own.
+These limits come from the output impedance by calculation, and no bench
+loads VREF with a switched capacitor yet.
 
 7 Noise
 =======

@@ -14,9 +14,12 @@ and a second reading followed (R2). The landed first circuit was then
 reviewed by reading its netlists and by simulating it at crossings of the
 ranges (R3). A proposed repair of the READY flop that powers up set was
 reviewed before it was built (R4), by reading and by simulation in decks
-outside the project, which are not kept. The table below gives each finding
-with its failing case, its severity, the fix that went into the design, and
-the bench or run that covers it.
+outside the project, which are not kept. The built macro was then reviewed
+by reading its netlists, layout scripts, decks and logs and by simulation
+in folders of its own (R5). The table below gives each finding with its
+failing case, its severity, the fix that went into the design, and the
+bench or run that covers it. A finding not repaired yet says so and stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +190,94 @@ the bench or run that covers it.
      - low
      - None, as R4.2, since both lie below the supply range.
      - Datasheet, section 14
+
+   * - R5.1
+     - tt, 1.8 V, core extracted, with the res_xhigh_po body coefficient
+       that ngspice drops restored: 61.4 ppm/C under the combined
+       library's reading, over the 60 ppm/C limit, and 40.1 ppm/C under the
+       device library's. ngspice itself gave about 21 ppm/C.
+     - high
+     - R2 is 38.5 units a side (R2/R1 = 9.625) and R3 18.5 units, for about
+       25 ppm/C under the combined reading and 14 ppm/C under the device
+       library's (``doc/notes.rst``, 1.32).
+     - ``silicon`` bench at every corner (rows tc_silicon_combined and
+       tc_silicon_libsref), with its own check of a lone restored unit
+   * - R5.2
+     - tt: the row's seed set gives 2.89 mV, five seed sets pooled 3.49 mV,
+       and the amplifier's mirror load carries about 58 % of the variance.
+     - high
+     - The spread is judged over five seed sets as well as the row's 100
+       (``make mismatch-seeds``). The pair and load are not resized yet.
+     - ``make mismatch-seeds`` (``doc/notes.rst``, 3.6); open
+       (``signoff/pending``, spread_margin)
+   * - R5.3
+     - ss, 1.62 V, 85 C, low resistors: VO overshoots to 1.457 V at wake-up
+       and EN to READY is 18.2 us of the 20 us allowed.
+     - high for margin
+     - Not repaired.
+     - Open (``signoff/pending``, wake_overshoot)
+   * - R5.4
+     - Icarus, EN high from time zero, clock stopped: a READY flop that
+       powers up set holds off its own reset.
+     - high
+     - Not repaired, as R4.1.
+     - Open (``signoff/pending``, ready_powerup)
+   * - R5.5
+     - R3 and R4 + R5 were drawn as blocks whose centroids lay 36.1 um
+       apart, the largest gradient term of the array.
+     - medium
+     - R3 takes the column pairs 2-3 and 6-7 of the divider and R4 with R5
+       the pairs 0-1, 4-5 and 8-9, so both lie on one centroid by unit
+       centres. Weighting each parallel unit at a quarter, R3 sits 1.2 um
+       along the rows and 5.1 um up from R4 + R5.
+     - LVS of readyref_core (``signoff/readyref_core.toml``). The gradient
+       itself is not simulated.
+   * - R5.6
+     - With wire resistance extracted once, R5's lower end sat 0.87 mV
+       above VSS, because its current ran through the guard rings.
+     - low
+     - R5's lower end meets the VSS tap in metal1 below the ring.
+     - LVS of readyref_core. Extraction is capacitance only, so the strap's
+       effect is not simulated.
+   * - R5.7
+     - The datasheet named a sampling capacitor as a suitable load, while a
+       1 pF capacitor sampled at 1 MHz pulls VREF about 78 % low.
+     - medium
+     - The datasheet gives the largest sampled load, f C of about 1.4 nF/s,
+       and asks for a buffer for an ADC. No bench loads VREF with a
+       switched capacitor yet.
+     - Datasheet, section 6; open (``signoff/pending``,
+       sampled_load_bench)
+   * - R5.8
+     - EN low: nodes of readyref_start sit between off devices.
+     - low
+     - Not repaired.
+     - Open (``signoff/pending``, powerdown_floating)
+   * - R5.9
+     - The model's PNP area ratio is constant over temperature, so its
+       silicon estimate reads low, and its planted fault is gross.
+     - medium
+     - Not repaired. The silicon bench now gives the transistors' own
+       figure beside the model's estimate.
+     - Open (``signoff/pending``, model_area_term)
+   * - R5.10
+     - xschem/readyref_core.sch was typed out by a script.
+     - style
+     - The core is drawn by hand with vector instances (R2A[37:0] and so
+       on), with the reasons for its counts beside the devices, and the
+       script is gone.
+     - ``make netlists`` and LVS of readyref_core
+   * - R5.11
+     - The wake bench raises EN at one phase of the clock.
+     - low
+     - Not repaired.
+     - Open (``signoff/pending``, wake_clock_phase)
+   * - R5.12
+     - 1 ms ramp to 1.62 V with EN tied high, cold, at a process crossing
+       outside the corners: READY rose at VDD = 1.43 V with VREF 3.2 % low.
+     - high
+     - Not repaired.
+     - Open (``signoff/pending``, ready_slow_ramp)
 
 2 Changes to the plan during design
 ===================================

@@ -708,3 +708,43 @@ commit df20603 it gave an output impedance of 3.59 MOhm at DC and
 gave 80.8 uV rms from 10 Hz to 100 kHz and 998 nV/rtHz at 1 kHz, for the
 transistors and the resistors' heads only, because the res_xhigh_po body
 is silent (2.5). The datasheet adds the bodies' thermal noise by hand.
+
+3.6 Mismatch over five seed sets
+--------------------------------
+
+``make mismatch-seeds`` runs the dc bench with 100 mismatch samples at tt,
+1.8 V, 27 C, once with the row's own seed set and once each with
+``--seed`` 2 to 5, with the core extracted, and pools the 500 samples with
+``scripts/pooled_sigma.tcl``. On the sources of commit be5c485 the table
+below resulted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Seed set
+     - Mean (mV)
+     - Sigma (mV)
+   * - Row's own
+     - 750.53
+     - 2.90
+   * - 2
+     - 751.22
+     - 2.90
+   * - 3
+     - 751.06
+     - 3.52
+   * - 4
+     - 750.73
+     - 3.54
+   * - 5
+     - 751.42
+     - 2.85
+   * - Pooled, 500 samples
+     - 750.99
+     - 3.16
+
+The pooled sigma has a standard error of about 3 %, so it lies near 3.0 to
+3.3 mV at 90 % confidence, 17 % to 25 % under the 4 mV limit. The row's
+own set is one of the two lowest, so its 2.90 mV overstates the margin.
+

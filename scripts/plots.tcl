@@ -82,9 +82,9 @@ $blocks
 set multiplot layout 1,3 title 'VREF against temperature (core extracted, model and silicon benches)'
 set xlabel 'Temperature (C)'
 set ylabel 'VREF (mV)'
-set yrange \[745:755\]
+set yrange \[742:755\]
 set grid
-set key bottom center font ',7'
+set key bottom left font ',7'
 $panels
 unset multiplot
 "

@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # =============================================================================
-# pooled_sigma.tcl  spread of one row over several seed sets
+# pooled_sigma.tcl  spread of one figure over several seed sets
 # =============================================================================
 #
-# Usage: tclsh scripts/pooled_sigma.tcl ROW VALUES.csv ...
-# Reads the samples of ROW from each signoff values.csv, one seed set a
-# file, and prints each set's count, mean and sigma, then the pooled sigma
-# of all samples about their common mean and the least and greatest set
-# sigma. Exits non-zero on a missing, garbled or empty record.
+# Usage: tclsh scripts/pooled_sigma.tcl FIGURE SET ...
+# Each SET is a folder of sample runs, one seed set of a bench run by
+# signoff sim (spec/BENCH), whose SAMPLE/run.log print FIGURE once. Prints
+# each set's count, mean and sigma, then the pooled sigma of all samples
+# about their common mean and the least and greatest set sigma. Exits
+# non-zero on a missing, garbled or empty record.
 
 proc fail {message} {
     puts stderr "pooled_sigma: $message"
@@ -25,9 +26,9 @@ proc sigma {values} {
     expr {sqrt($sum / ([llength $values] - 1))}
 }
 
-if {$argc < 2} {fail "usage: pooled_sigma.tcl ROW VALUES.csv ..."}
-set row   [lindex $argv 0]
-set paths [lrange $argv 1 end]
+if {$argc < 2} {fail "usage: pooled_sigma.tcl FIGURE SET ..."}
+set figure  [lindex $argv 0]
+set folders [lrange $argv 1 end]
 
 # -----------------------------------------------------------------------------
 # Seed sets
@@ -36,24 +37,22 @@ set paths [lrange $argv 1 end]
 set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
 set all  {}
 set sets {}
-foreach path $paths {
-    if {![file readable $path]} {fail "cannot read $path"}
-    set file [open $path]
-    set lines [split [read $file] "\n"]
-    close $file
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {fail "$path: not a values.csv header: [lindex $lines 0]"}
+foreach folder $folders {
+    if {![file isdirectory $folder]} {fail "no folder $folder"}
     set values {}
-    foreach line [lrange $lines 1 end] {
-        if {[string trim $line] eq ""} continue
-        set fields [split $line ","]
-        if {[llength $fields] != 5} {fail "$path: garbled line: $line"}
-        if {[lindex $fields 0] ne $row} continue
-        set value [lindex $fields 2]
-        if {![regexp "^$number\$" $value]} {fail "$path: garbled value in: $line"}
+    foreach path [lsort [glob -nocomplain -directory $folder */run.log]] {
+        set file [open $path]
+        set text [read $file]
+        close $file
+        set lines [regexp -all -inline -line "^$figure\\s*=.*\$" $text]
+        if {[llength $lines] != 1} {fail "$path: [llength $lines] lines of $figure, not 1"}
+        if {![regexp "^$figure\\s*=\\s*($number)\\s*\$" [lindex $lines 0] -> value]} {
+            fail "$path: garbled line: [lindex $lines 0]"
+        }
         lappend values $value
     }
-    if {[llength $values] < 2} {fail "$path: [llength $values] samples of $row, at least 2 are needed"}
-    lappend sets [list $path [llength $values] [mean $values] [sigma $values]]
+    if {[llength $values] < 2} {fail "$folder: [llength $values] samples, at least 2 are needed"}
+    lappend sets [list $folder [llength $values] [mean $values] [sigma $values]]
     lappend all {*}$values
 }
 
@@ -62,8 +61,8 @@ foreach path $paths {
 # -----------------------------------------------------------------------------
 
 foreach set $sets {
-    lassign $set path count centre spread
-    puts [format "set %s: %d samples, mean %.6g, sigma %.4g" $path $count $centre $spread]
+    lassign $set folder count centre spread
+    puts [format "set %s: %d samples, mean %.6g, sigma %.4g" $folder $count $centre $spread]
 }
 set spreads [lmap set $sets {lindex $set 3}]
 puts [format "pooled_samples = %d" [llength $all]]

@@ -22,9 +22,9 @@ if {[file exists $root/tests/known_misses]} {
 }
 set hard_failures 0
 
-proc run_script {script input} {
+proc run_script {script arguments} {
     global root
-    set status [catch {exec tclsh $root/scripts/$script $input 2>@1} output]
+    set status [catch {exec tclsh $root/scripts/$script {*}$arguments 2>@1} output]
     return [list $status $output]
 }
 
@@ -115,38 +115,24 @@ expect_failure pm_garbled      phase_margin.tcl $cases/tc_garbled.log       "gar
 # -----------------------------------------------------------------------------
 # Two sets of three samples about 750 mV, with sigmas 1 and 4. Pooled about
 # their common mean, 34 mV2 over 5 degrees of freedom is 2.6077 mV. The
-# least and greatest set sigma are found in both orders of the files.
+# least and greatest set sigma are found in both orders of the sets.
 
-proc run_pooled {files} {
-    global root cases
-    set paths [lmap name $files {file join $cases $name}]
-    set status [catch {exec tclsh $root/scripts/pooled_sigma.tcl vref_sigma {*}$paths 2>@1} output]
-    return [list $status $output]
+proc pooled {sets} {
+    global cases
+    return [concat vref_mv [lmap name $sets {file join $cases $name}]]
 }
 
-proc expect_pooled {name files figure_name expected tolerance} {
-    lassign [run_pooled $files] status output
-    set value [figure $output $figure_name]
-    set ok [expr {$status == 0 && $value ne "" && abs($value - $expected) <= $tolerance}]
-    report $name $ok "expected $figure_name near $expected, got '$value' (exit $status): $output"
-}
-
-proc expect_pooled_failure {name files words} {
-    lassign [run_pooled $files] status output
-    set ok [expr {$status != 0 && [string match -nocase "*$words*" $output]}]
-    report $name $ok "expected a failure saying '$words', got exit $status: $output"
-}
-
-expect_pooled pooled_sigma          {values_narrow.csv values_wide.csv} pooled_sigma 2.6077 0.001
-expect_pooled pooled_count          {values_narrow.csv values_wide.csv} pooled_samples 6 0
-expect_pooled pooled_greatest       {values_narrow.csv values_wide.csv} greatest_set_sigma 4 1e-9
-expect_pooled pooled_greatest_other {values_wide.csv values_narrow.csv} greatest_set_sigma 4 1e-9
-expect_pooled pooled_least          {values_narrow.csv values_wide.csv} least_set_sigma 1 1e-9
-expect_pooled pooled_least_other    {values_wide.csv values_narrow.csv} least_set_sigma 1 1e-9
-expect_pooled_failure pooled_missing {values_narrow.csv no_such_file.csv} "cannot read"
-expect_pooled_failure pooled_garbled {values_narrow.csv values_garbled.csv} "garbled"
-expect_pooled_failure pooled_empty   {values_narrow.csv values_empty.csv} "0 samples"
-expect_pooled_failure pooled_header  {values_narrow.csv tc_rising.log} "not a values.csv header"
+expect_value   pooled_sigma           pooled_sigma.tcl [pooled {samples_narrow samples_wide}] pooled_sigma 2.6077 0.001
+expect_value   pooled_count           pooled_sigma.tcl [pooled {samples_narrow samples_wide}] pooled_samples 6 0
+expect_value   pooled_greatest        pooled_sigma.tcl [pooled {samples_narrow samples_wide}] greatest_set_sigma 4 1e-9
+expect_value   pooled_greatest_other  pooled_sigma.tcl [pooled {samples_wide samples_narrow}] greatest_set_sigma 4 1e-9
+expect_value   pooled_least           pooled_sigma.tcl [pooled {samples_narrow samples_wide}] least_set_sigma 1 1e-9
+expect_value   pooled_least_other     pooled_sigma.tcl [pooled {samples_wide samples_narrow}] least_set_sigma 1 1e-9
+expect_failure pooled_no_folder       pooled_sigma.tcl [pooled {samples_narrow no_such_folder}] "no folder"
+expect_failure pooled_garbled         pooled_sigma.tcl [pooled {samples_narrow samples_garbled}] "garbled"
+expect_failure pooled_missing         pooled_sigma.tcl [pooled {samples_narrow samples_missing}] "0 lines of vref_mv"
+expect_failure pooled_twice           pooled_sigma.tcl [pooled {samples_narrow samples_twice}] "2 lines of vref_mv"
+expect_failure pooled_empty           pooled_sigma.tcl [pooled {samples_narrow samples_narrow/tt_sample_1}] "0 samples"
 
 puts "$passed passed, $failed failed"
 exit [expr {$hard_failures > 0}]

@@ -1,5 +1,5 @@
 # =============================================================================
-# report.tcl  pass and fail counting shared by the tests
+# report.tcl  pass and fail counting and helpers shared by the tests
 # =============================================================================
 
 set passed 0
@@ -14,6 +14,24 @@ proc report {name ok detail} {
         incr failed
         puts "FAIL  $name  $detail"
     }
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc expect_error {name script words} {
+    set status [catch {uplevel #0 $script} message]
+    report $name [expr {$status != 0 && [string match -nocase "*$words*" $message]}] \
+        "expected an error saying '$words', got status $status: $message"
+}
+
+proc read_case {name} {
+    global cases
+    set file [open $cases/$name]
+    set text [read $file]
+    close $file
+    return $text
 }
 
 # The last line and the exit code

@@ -12,24 +12,6 @@ source $root/scripts/resistor_models.tcl
 
 source $root/tests/report.tcl
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
-}
-
-proc expect_error {name script words} {
-    set status [catch {uplevel #0 $script} message]
-    report $name [expr {$status != 0 && [string match -nocase "*$words*" $message]}] \
-        "expected an error saying '$words', got status $status: $message"
-}
-
-proc read_case {name} {
-    global cases
-    set file [open $cases/$name]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # A SPICE expression of the expansion at sheet resistance SHEET
 proc evaluate {expression sheet} {
     expr [string map [list $resistor::sheet_param $sheet] $expression]

@@ -17,8 +17,9 @@ meant for a duty-cycled chip that powers its readout down between frames.
 Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current
 through R1. A two-stage Miller error amplifier with a large nfet_01v8_lvt
 input pair holds the two branch nodes equal, and the R3/R4/R5 divider sums
-VEB with the scaled PTAT term. Every resistor is a res_xhigh_po unit. A
-MOS Widlar reference biases the amplifier, and a start-up cell pulls both
+VEB with the scaled PTAT term. Every resistor is a res_xhigh_po unit, and
+R2/R1 is set for a flat VREF with the temperature coefficient of the
+resistor body that ngspice drops (section 4). A MOS Widlar reference biases the amplifier, and a start-up cell pulls both
 self-biased loops off zero. The output filter RF (about 3.5 MOhm) with the
 10 pF load sets a 4.5 kHz corner for supply rejection, and a switch shorts
 RF while VREF settles. A sequencer clocked at 1 MHz kicks the start-up,
@@ -113,10 +114,19 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit df20603
+``signoff run`` inside ``.ci/run`` on a clean clone of commit 0852e66
 (2026-12-25), with readyref_core extracted from its layout (capacitance
-only) and the bias, start-up and filter cells as schematics. The model rows
-come from the fitted Verilog-A model in the same run.
+only) and the bias, start-up and filter cells as schematics. The model
+rows come from the fitted Verilog-A model in the same run.
+
+ngspice drops the temperature coefficient of the res_xhigh_po body, so the
+temperature coefficient is given three ways. The ngspice rows use the
+kit's models as they are. The silicon rows run the same tc deck with the
+body coefficient restored in copies of the kit's models made at run time,
+once as the kit's combined library states it (tc1 = -1.47e-3 - 5e-7 Rs,
+tc2 = 2.7e-6, about 25 C) and once as its device library states it
+(tc1 = -1.47e-3, moved by the resistor corner). They are what the kit's
+stated coefficients predict for silicon, and R2/R1 is set for them.
 
 .. list-table::
    :header-rows: 1
@@ -129,45 +139,63 @@ come from the fitted Verilog-A model in the same run.
      - Unit
      - Source
    * - VREF after wake-up
-     - 0.7498
-     - 0.7513
-     - 0.7515
+     - 0.7475
+     - 0.7508
+     - 0.7514
      - V
      - extracted, wake bench
-   * - VREF sigma under mismatch, tt, 100 samples
+   * - VREF sigma under mismatch, tt, row's 100 samples
      -
-     - 2.89
+     - 2.90
      -
      - mV
      - extracted, dc bench
-   * - Temperature coefficient, box method, -40 to 85 C
-     - 20.2
-     - 20.3
-     - 21.2
+   * - VREF sigma under mismatch, tt, five seed sets pooled
+     -
+     - 3.16
+     -
+     - mV
+     - extracted, dc bench, ``make mismatch-seeds`` on be5c485
+   * - Temperature coefficient, box method, -40 to 85 C, ngspice
+     - 31.3
+     - 32.6
+     - 33.7
      - ppm/C
      - extracted, tc bench
-   * - Temperature coefficient with the kit's resistor tc1
-     - 49.6
-     - 54.0
-     - 57.8
+   * - Temperature coefficient, body coefficient restored, combined library
+     - 20.1
+     - 25.2
+     - 25.2
+     - ppm/C
+     - extracted, silicon bench
+   * - Temperature coefficient, body coefficient restored, device library
+     - 12.3
+     - 14.3
+     - 14.3
+     - ppm/C
+     - extracted, silicon bench
+   * - Temperature coefficient, model with the combined library's tc1
+     - 19.1
+     - 21.5
+     - 23.5
      - ppm/C
      - model, model bench
    * - PSRR at DC
-     - 59.5
-     - 76.6
-     - 76.6
+     - 60.4
+     - 77.0
+     - 77.0
      - dB
      - extracted, psrr bench
    * - PSRR at 100 kHz
-     - 35.8
-     - 36.5
-     - 36.9
+     - 36.0
+     - 36.6
+     - 37.0
      - dB
      - extracted, psrr bench
    * - Loop phase margin, 10 pF, filter in place
-     - 76.5
-     - 80.0
-     - 83.4
+     - 76.3
+     - 79.9
+     - 83.3
      - deg
      - extracted, loop bench
    * - EN to READY
@@ -179,13 +207,13 @@ come from the fitted Verilog-A model in the same run.
    * - VREF error when READY rises
      -
      - 0.14
-     - 0.34
+     - 0.48
      - %
      - extracted, wake bench
    * - VREF after a 1 us or 1 ms supply ramp
-     - 0.7498
-     - 0.7513
-     - 0.7513
+     - 0.7475
+     - 0.7506
+     - 0.7511
      - V
      - extracted, ramp bench
    * - Active supply current
@@ -205,14 +233,14 @@ come from the fitted Verilog-A model in the same run.
      - 0.46
      - 0.67
      - mV
-     - model and extracted, model bench on dd591f8
+     - model and extracted, model bench
 
-The wake-up figures include the rows at 1.62 V, -40 C and 85 C. ngspice
-drops the temperature coefficient of the res_xhigh_po body, so the
-temperature coefficients measured on transistors hold for resistors without
-one. The model puts the kit's tc1 and tc2 back, and its estimate is the
-figure to expect on silicon. The divider ratio R2/R1 of 9.875 lies between
-the zero-slope ratio of ngspice and that of silicon.
+The wake-up figures include the rows at 1.62 V, -40 C and 85 C. The
+largest error at READY, 0.48 %, comes from a 1 ms supply ramp with EN
+tied high at ss with low resistors, -40 C, where READY rises at 1.46 V
+while VREF still follows the supply (section 14). The model's estimate
+with the restored coefficient reads a few ppm/C below the transistors',
+because it holds the PNP area ratio constant over temperature.
 
 5 Wake-up
 =========
@@ -249,14 +277,15 @@ the macro was powered down.
 
 .. image:: wake.png
 
-The wake bench on the commit of section 4 made the figure (core extracted).
+The wake bench of ``make plots`` on the sources of commit be5c485 made the
+figure (core extracted).
 
 6 Output impedance and load
 ===========================
 
 VREF leaves the macro through RF, so its output impedance is 3.59 MOhm at
 DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output`` on commit
-df20603, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %,
+0852e66, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %,
 which is the largest load that VREF can drive within its accuracy, so a
 resistive load must exceed about 700 MOhm. A capacitor C that is sampled
 at a rate f draws f C VREF on average and acts as a resistance of
@@ -269,20 +298,35 @@ loads VREF with a switched capacitor yet.
 7 Noise
 =======
 
-The output bench runs ``.noise`` at tt about the settled state and gives,
-on commit df20603,
-80.8 uV rms at VREF from 10 Hz to 100 kHz and 998 nV/rtHz at 1 kHz. This
-is an estimate for transistors only. The bench's resistor check reads a
-lone res_xhigh_po unit at 0.076 of its thermal noise, which is the noise of
-its two heads alone, so ngspice's res_xhigh_po body makes no noise. The
-bodies' thermal noise is therefore added by hand at 300 K. RF with the
-10 pF load gives kT/C, 20.3 uV rms. R1 reaches VO with the gain R2/R1 and
-gives 243 nV/rtHz there, R2A and R2B 77 nV/rtHz each and the divider
-42 nV/rtHz at VRAW, about 168 nV/rtHz at VRAW in all, or 14.2 uV rms
-through the 4.6 kHz filter corner. With these, the output noise from
-10 Hz to 100 kHz is about 85 uV rms and about 1.04 uV/rtHz at 1 kHz. The
-sequencer's clock adds no noise that ``.noise`` can show, because ngspice
-has no periodic noise analysis.
+ngspice gives the res_xhigh_po body no noise, so the figures below come in
+two kinds. The output bench runs ``.noise`` at tt about the settled state
+with the kit's models as they are, and its resistor check reads a lone
+unit at 0.076 of its thermal noise, the noise of its two heads alone. The
+silicon bench runs the same deck with every body written as a plain
+resistor at its zero-bias value, which ngspice gives its thermal noise,
+and its check reads the lone unit at its thermal noise within 2 %. The
+table gives both at tt, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Output noise at VREF
+     - 10 Hz to 100 kHz
+     - At 1 kHz
+     - Source
+   * - Transistors and resistor heads (bodies silent)
+     - 79.8 uV rms
+     - 986 nV/rtHz
+     - output bench, ``make output`` on commit 0852e66
+   * - With the bodies' thermal noise restored
+     - 83.3 uV rms
+     - 1026 nV/rtHz
+     - silicon bench, ``make plots`` on commit be5c485
+
+The restored figure is the one to expect on silicon, as far as the kit
+states the resistor's noise (thermal only). ngspice has no periodic noise
+analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 
 8 Power-down
 ============
@@ -295,14 +339,19 @@ current is 6.1 nA at ff_hot, 1.98 V, 85 C (idd bench, core extracted).
 9 Mismatch
 ==========
 
-VREF has a sigma of 2.89 mV over 100 fixed-seed mismatch samples at tt,
-1.8 V, 27 C, untrimmed (dc bench, core extracted, the run of section 4).
-The amplifier's input offset reaches VREF amplified about sevenfold, and
-it is held near 0.35 mV sigma by a 720 um2 input pair (schematic block
-run, ``doc/notes.rst`` 1.5). At ss_cold the same
-bench gives 3.20 mV over 100 samples (``make mismatch-cold``, recorded in
-``doc/notes.rst``). The histogram below is from ``make plots`` on the
-sources of commit df20603.
+VREF has a sigma of 2.90 mV over the row's 100 fixed-seed mismatch samples
+at tt, 1.8 V, 27 C, untrimmed (dc bench, core extracted). One set of 100
+can sit well off the spread, so the same bench was run with four more seed
+sets (``make mismatch-seeds`` on commit be5c485, ``doc/notes.rst`` 3.6).
+The five sets gave 2.85 mV to 3.54 mV, and the 500 samples pool to
+3.16 mV, which is the figure to expect. The amplifier's input offset
+reaches VREF amplified about sevenfold. A split by device group, made when
+the built macro was reviewed on the earlier R2 of 39.5 units (design
+review R5.2), put about 58 % of the variance in the amplifier's
+pfet_01v8_lvt mirror load and 35 % in the input pair. At ss_cold the row's
+seed set gave 3.20 mV (``make mismatch-cold`` on commit 1ddf4c8, before
+R2 changed). The histogram below is the row's set, from ``make plots`` on
+the sources of commit be5c485.
 
 .. image:: mismatch.png
 
@@ -310,14 +359,16 @@ sources of commit df20603.
 =========================
 
 The figure shows VREF against temperature at three corners, on
-transistors and from the fitted model, with and without the kit's resistor
-temperature coefficient (model bench, ``make plots`` on the sources of
-commit df20603, core extracted).
+transistors as ngspice gives them and with the body coefficient restored
+under each of the kit's readings (silicon bench), and from the fitted
+model with and without the combined library's tc1 (model bench), from
+``make plots`` on the sources of commit be5c485, core extracted.
 
 .. image:: vref_temperature.png
 
-Supply rejection is 59.5 dB or more at DC and 35.8 dB or more at 100 kHz
-over the corners (psrr bench, core extracted).
+Supply rejection is 60.4 dB or more at DC and 36.0 dB or more at 100 kHz
+over the corners (psrr bench, core extracted, the run of section 4). The
+figure is from ``make plots`` on the sources of commit be5c485.
 
 .. image:: psrr.png
 
@@ -326,12 +377,13 @@ over the corners (psrr bench, core extracted).
 
 readyref_core, which holds the PNP array, the resistor array and the
 amplifier, is drawn in Magic Tcl (``make layout``). It measures 221.7 um by
-298.8 um (66,256 um2) in the GDS of ``make layout`` in the run of
-section 4, and is DRC and LVS clean there. The
-PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies, the
-resistor units are interdigitated with ten dummies, and the input pair is
-drawn ABBA with end dummies. The bias, start-up and filter cells and the
-sequencer are not drawn yet, so the macro has no full layout or abstract.
+298.8 um (66,256 um2) and is DRC and LVS clean in the run of section 4.
+The PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies. The
+134 resistor units and eleven dummies lie in five rows, R2A and R2B
+interleaved in column pairs mirrored about R1, and R3 interleaved with
+R4 + R5 on one centroid. The input pair is drawn ABBA with end dummies.
+The bias, start-up and filter cells and the sequencer are not drawn yet,
+so the macro has no full layout or abstract.
 
 .. image:: readyref_core_layout.png
 
@@ -387,7 +439,7 @@ within the figure of section 4. Its amplifier gain (2e4) and bandwidth
 supply rejection, noise or mismatch. Its wake-up is faster and cleaner than
 the transistors', because the amplifier's overshoot at wake-up is not
 modelled. Over 1,000 frames of power-down and wake-up at tt
-(``make model-frames`` on commit df20603, ``doc/notes.rst`` 3.4) it gives EN to READY of 13.6 us to 14.6 us and a VREF
+(``make model-frames`` on commit df20603, before R2 changed, ``doc/notes.rst`` 3.4) it gives EN to READY of 13.6 us to 14.6 us and a VREF
 error at READY of at most 0.0007 %, against 14.2 us and 0.14 % on
 transistors.
 
@@ -432,13 +484,29 @@ stage dropped from the sequencer (by its testbench).
 14 Open items and limits
 ========================
 
-The item below stands open in ``signoff/pending``.
+The items below stand open in ``signoff/pending``. Each was found by
+reading or simulation in a review and is not repaired yet.
 
 - A READY flop that powers up set while PGOOD is still low is cleared only
   through the synchroniser, within three clocks, and stays set if the
   clock is stopped. The fix needs a supply condition of readyref_start
   that starts low and acts as an asynchronous reset of its own. The
   sequencer testbench shows this as its one known miss.
+- On a 1 ms supply ramp to 1.62 V with EN tied high, cold, at a process
+  crossing outside the corners of section 3, READY rose at 1.43 V with
+  VREF 3.2 % low, because PGOOD releases the count at a supply level.
+- VO overshoots at wake-up, so EN to READY reaches 18.2 us at ss with low
+  resistors, 85 C.
+- With EN low, a few nodes of the start-up cell sit between off devices
+  instead of at a rail.
+- The model holds the PNP area ratio constant over temperature, so its
+  estimate with the body coefficient restored reads a few ppm/C below the
+  transistors' (section 4).
+- EN to READY is measured at one phase of the clock, which can be worth up
+  to 1 us.
+- The pair and load of the amplifier are not yet resized for more margin on
+  the spread (section 9), and no bench loads VREF with a switched
+  capacitor (section 6).
 
 The limits below lie outside the supply range and are not repaired. They
 were found by simulation in decks outside the project (design review,

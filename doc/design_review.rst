@@ -108,10 +108,12 @@ in ``signoff/pending``.
      - R2 / R1 centred on the ngspice zero-slope point leaves about 45 ppm/C
        on silicon, where the body's tc1 adds VT tc1 to the slope.
      - medium
-     - R2 is 39.5 units, between the zero-slope ratio of ngspice and that of
-       silicon.
-     - ``tc`` bench; ``model`` bench (model.tc_silicon_ppm, the model with
-       the kit's tc1 and tc2)
+     - R2 was first 39.5 units, between the zero-slope ratio of ngspice and
+       a silicon estimate of the model, which fell short (R5.1). It is now
+       38.5 units, set on transistors with the body coefficient restored.
+     - ``tc`` bench; ``silicon`` bench (rows tc_silicon_combined and
+       tc_silicon_libsref); ``model`` bench (model.tc_silicon_ppm, the
+       model with the kit's tc1 and tc2)
    * - R2.5
      - A second stage at the load's channel length is 3600 um2 with an 18 pF
        gate, which slows wake-up and puts its pole near the crossover.
@@ -276,7 +278,8 @@ in ``signoff/pending``.
      - 1 ms ramp to 1.62 V with EN tied high, cold, at a process crossing
        outside the corners: READY rose at VDD = 1.43 V with VREF 3.2 % low.
      - high
-     - Not repaired.
+     - Not repaired. In the corner ss_rlow_hot at -40 C the wake bench's
+       ramp case reads 0.481 % against the 0.5 % limit.
      - Open (``signoff/pending``, ready_slow_ramp)
 
 2 Changes to the plan during design

@@ -11,7 +11,7 @@ readyref design notes
 
 Each failure met during design is kept here with its cause and its fix.
 Every figure in items 1.1 to 1.25 is from a schematic simulation, and
-1.28, 1.29, 1.31 and 1.32 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
+1.28, 1.29 and 1.31 to 1.33 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
 block runs made while the cells were designed, outside the project's
 benches: the amplifier, bias and start-up cells alone, with ideal sources
 and kit resistors standing in for their neighbours. Items 1.20 and 1.21
@@ -407,6 +407,32 @@ VREF at 27 C of 0.7500 to 0.7511 V. The silicon bench now runs this
 comparison at every corner in CI, and rows of the project's own hold both
 readings to 60 ppm/C. ngspice's own figure is above the stretch row's
 30 ppm/C now, because the design is centred on silicon.
+
+The CI run of commit 0852e66 met every row with the new counts, but the
+VREF error at READY in the wake bench's ramp case at ss with low
+resistors, -40 C, 1.62 V rose from 0.336 % to 0.481 % of the 0.5 %
+allowed. READY rises there at 1.46 V of the 1 ms ramp while VREF still
+climbs with the supply, 4 mV below its final value 100 us earlier, which
+is the open fault ready_slow_ramp of ``signoff/pending``. The divider
+change did not cause that fault but moved the figure closer to its limit.
+
+1.33 Cold points read before VREF settled
+----------------------------------------
+
+The CI run of commit 0852e66 gave the silicon bench 20.1 ppm/C at ss_cold
+under the combined reading, where the schematic decks of 1.32 had given
+23.0. The tc deck let FAST fall at 20 us, when VRAW at -40 C with the
+restored coefficient was still about 1 mV high, and VREF, which then
+follows VRAW through RF and the 10 pF load with a 35 us time constant,
+still carried about 0.6 mV of it when it was read from 40 us to 50 us.
+In the extracted run at ss_cold and -40 C the deck read 0.74963 V against
+0.74902 V after 200 us with FAST high to 100 us, 0.39 mV high under the
+device library's reading and 0.14 mV high in plain ngspice. The -40 C
+point is the lowest of the restored curves, so their coefficient read
+low. FAST now falls at 40 us, after VRAW has settled at every corner, and
+VREF is read from 50 us to 60 us, which gave 0.74897 V at that point in
+the same run folder. The model's deck uses the same sources, so that the
+model is compared with the transistors under one stimulus.
 
 2 Tool failures
 ===============

@@ -4,7 +4,7 @@
 
 # readyref
 
-readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is set for a flat VREF on silicon, where res_xhigh_po's body has a temperature coefficient that ngspice drops, and the project's silicon bench restores it, and the body's noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -24,7 +24,7 @@ The sources are laid out as follows.
 
 | Block | Source |
 |---|---|
-| readyref_core (PNPs, resistors, amplifier) | `xschem/readyref_core.sch`, typed out by `scripts/readyref_core_sch.tcl` |
+| readyref_core (PNPs, resistors, amplifier) | `xschem/readyref_core.sch`, drawn with vector instances for the arrays of units |
 | readyref_core layout | `layout/readyref_core.tcl`, with the regions `layout/readyref_core_pnp.tcl`, `layout/readyref_core_res.tcl` and `layout/readyref_amp.tcl` |
 | readyref_amp | `xschem/readyref_amp.sch` |
 | readyref_bias | `xschem/readyref_bias.sch` |
@@ -36,60 +36,64 @@ The sources are laid out as follows.
 | Sequencer testbench and reset test | `tb/readyref_sequencer_tb.sv` (Verilator), `tb/readyref_sequencer_reset_tb.sv` (Icarus), run by `tb/sequencer.tcl` and `tb/reset.tcl` |
 | Sequencer flow (OpenROAD, sky130hd) | `flow/readyref_sequencer.tcl` with `flow/readyref_sequencer.sdc` |
 | Behavioural model | `model/readyref.va` (Verilog-A for OpenVAF), fitted and compared by `model/model_bench.tcl` with `model/fit.tcl` |
-| Benches | `benches/*.sp` |
+| Benches | `benches/*.sp`, and `benches/silicon.tcl` with the restored resistor models of `scripts/resistor_models.tcl` |
 | Sign-off configurations | `signoff/readyref.toml` (every row, core extracted), `signoff/readyref_core.toml` (the drawn core) |
 
 ## 2 Results
 
-The table below gives each row twice: with the core as a schematic and with readyref_core drawn and extracted. Worst is the worst of tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and, for the extracted column, the crossing ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), which the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each of those corners.
+The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 0852e66, 2026-12-25, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
 
-- Extracted: `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit df20603, 2026-12-25, which gave the same analog figures as the earlier run on ddb0b8f. The core is the extracted layout, and the bias, start-up and filter stay schematics, which is why signoff labels these rows "met on the schematic".
-- Schematic: `signoff sim --schematic` of `signoff/readyref.toml` at the three corners of the specification, on commit 1ddf4c8 for every row but wake-up and dip, on commit 9db3a3f for the wake-up rows and on commit 5bb38c1 for the dip row. The circuits and benches of those commits equal the present ones for the rows they give. The core's schematic here carries no estimated wire loads.
+ngspice drops the temperature coefficient of the res_xhigh_po body, so the table gives the temperature coefficient in three forms, each named for what it is. The tc rows are ngspice's own figure with the kit's models as they are. The silicon rows are the same tc deck run by the silicon bench with the body coefficient restored, once as the combined library states it (tc1 = -1.47e-3 - 5e-7 Rs) and once as the device library (libs.ref) does (tc1 = -1.47e-3, scaled with the resistor corner), in copies of the kit's models made at run time. Neither reading is settled here, so both are held to the specification's 60 ppm/C in rows of the project's own. The silicon figures are what the kit's stated coefficients predict for silicon, and R2/R1 is set for them.
 
-| Row | Limit | Schematic, worst | Extracted core, worst | Status |
+| Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7514 V (tt) | 0.7515 V (tt) | met |
-| VREF after wake-up, every corner | 0.735 to 0.765 V | 0.7498 to 0.7514 V | 0.7499 to 0.7515 V | met |
-| VREF sigma under mismatch, untrimmed, tt, 100 samples | at most 4 mV | 2.89 mV | 2.89 mV | met on the schematic, as the specification asks |
-| Box-method TC, -40 to 85 C | at most 60 ppm/C (stretch 30) | 21.2 ppm/C (ff_hot) | 21.2 ppm/C (ff_hot) | met |
-| Box-method TC of the core alone | at most 60 ppm/C | | 20.4 ppm/C (ff_hot) | met (`readyref_core.toml`) |
-| DC PSRR | at least 45 dB | 66.1 dB (ss_cold) | 59.5 dB (ss_rlow_hot) | met |
-| PSRR at 100 kHz (stretch) | at least 30 dB | 36.8 dB (ss_cold) | 35.8 dB (ss_rlow_hot) | met |
-| Loop phase margin, 10 pF, filter in place | at least 55 deg | 77.7 deg (ff_hot) | 76.5 deg (ff_hot) | met |
-| VREF after 1 us and 1 ms supply ramps | 0.735 to 0.765 V | 0.7498 to 0.7512 V | 0.7499 to 0.7513 V | met |
-| EN to READY | at most 20 us | 14.2 us (tt) | 18.2 us (ss_rlow_hot) | met |
-| VREF error when READY rises | at most 0.5 % | 0.123 % (ff_hot) | 0.142 % (ff_hot) | met |
-| EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 14.2 us | 18.2 us (ss, low R, 85 C) | met (own row) |
-| VREF error when READY rises, 1.62 V | at most 0.5 % | 0.131 % (ss, 85 C) | 0.336 % (ss, low R, -40 C) | met (own row) |
+| VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7508 V | | met |
+| VREF after wake-up, every corner | 0.735 to 0.765 V | | 0.7475 to 0.7514 V | met |
+| VREF sigma under mismatch, untrimmed, 100 samples | at most 4 mV | 2.90 mV | | met; five seed sets pooled give 3.16 mV (`make mismatch-seeds` on be5c485, `doc/notes.rst` 3.6) |
+| Box-method TC, -40 to 85 C, ngspice (body coefficient dropped) | at most 60 ppm/C | 32.6 ppm/C | 33.7 ppm/C (ss_cold) | met |
+| The same, stretch | at most 30 ppm/C | 32.6 ppm/C | 33.7 ppm/C (ss_cold) | missed (stretch, gates nothing) |
+| Box-method TC of the core alone, ngspice | at most 60 ppm/C | 34.3 ppm/C | 35.1 ppm/C (ss_cold) | met (`readyref_core.toml`, three corners) |
+| Box-method TC, body coefficient restored, combined library | at most 60 ppm/C (own row) | 25.2 ppm/C | 25.2 ppm/C (tt) | met, also under the stretch 30 ppm/C |
+| Box-method TC, body coefficient restored, device library | at most 60 ppm/C (own row) | 14.3 ppm/C | 14.3 ppm/C (tt) | met, also under the stretch 30 ppm/C |
+| DC PSRR | at least 45 dB | 77.0 dB | 60.4 dB (ss_rlow_hot) | met |
+| PSRR at 100 kHz (stretch) | at least 30 dB | 36.6 dB | 36.0 dB (ss_rlow_hot) | met |
+| Loop phase margin, 10 pF, filter in place | at least 55 deg | 79.9 deg | 76.3 deg (ff_hot) | met |
+| VREF after 1 us and 1 ms supply ramps | 0.735 to 0.765 V | 0.7506 V | 0.7475 to 0.7511 V | met |
+| EN to READY | at most 20 us | 14.2 us | 18.2 us (ss_rlow_hot) | met |
+| VREF error when READY rises | at most 0.5 % | 0.138 % | 0.140 % (ff_hot) | met |
+| EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 14.2 us | 18.2 us (ss_rlow_hot, 85 C) | met (own row) |
+| VREF error when READY rises, 1.62 V, -40 and 85 C | at most 0.5 % | 0.136 % | 0.481 % (ss_rlow_hot, -40 C, ramp case) | met (own row), with 4 % of margin |
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
-| Active supply current | at most 25 uA | 12.4 uA (tt) | 12.4 uA (tt) | met |
-| Power-down current | at most 100 nA | 4.6 nA (ff_hot) | 6.1 nA (ff_hot) | met |
-| Model against transistors, -40 to 85 C | at most 3 mV | | 0.673 mV (ss_rlow_hot), 0.462 mV at tt | met (model and extracted core; run on dd591f8) |
-| Sequencer testbench failures | 0 | | 0 | met (logic, one listed known miss) |
-| Unknown sequencer outputs after reset, Icarus | 0 | | 0 | met (logic) |
-| Sequencer flow: routing violations | 0 | | 0 | met (sky130hd flow) |
+| Active supply current | at most 25 uA | 12.4 uA | | met |
+| Power-down current, ff_hot | at most 100 nA | | 6.1 nA | met |
+| Model against transistors, -40 to 85 C | at most 3 mV | 0.458 mV | 0.667 mV (ss_rlow_hot) | met (model and extracted core) |
+| Sequencer testbench failures | 0 | 0 | | met (logic, one listed known miss) |
+| Unknown sequencer outputs after reset, Icarus | 0 | 0 | | met (logic) |
+| Sequencer flow: routing violations | 0 | 0 | | met (sky130hd flow) |
 | Sequencer flow: worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.20 ns | met (sky130hd flow) |
 | Sequencer flow: worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.172 ns | met (sky130hd flow) |
 
-The ngspice resistor model leaves out the kit's tc1, so the model bench also gives the silicon estimate with the kit's tc1 and tc2 restored: 49.6 to 57.8 ppm/C over the four corners (53.98 at tt), under the 60 ppm/C of the row, from the model in the runs on df20603 and dd591f8. Since dd591f8 the model bench runs the tc bench's own deck for the transistors and one thread a run, which moved the model's agreement by at most 3 uV; every other figure of that run equals the one in the table. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the three corners, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
+The silicon rows range from 20.1 to 25.2 ppm/C (combined library) and 12.3 to 14.3 ppm/C (device library) over the four corners. The model bench's own estimate with the combined library's tc1 restored gives 19.1 to 23.5 ppm/C (21.5 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). Before R2 moved from 39.5 to 38.5 units a side, ngspice read about 21 ppm/C while the combined reading on transistors gave about 62 ppm/C, over the limit (`doc/notes.rst`, 1.32).
+
+The output noise at tt from 10 Hz to 100 kHz is 79.8 uV rms with ngspice's silent res_xhigh_po bodies (output bench, `make output` on 0852e66) and 83.3 uV rms with the bodies' thermal noise restored (silicon bench in the CI run above), 1026 nV/rtHz at 1 kHz. The worst error at READY on 1.62 V comes from the ramp case at ss with low resistors, -40 C, where READY rises at 1.46 V of a 1 ms supply ramp while VREF still follows the supply, the failure that `signoff/pending` lists as ready_slow_ramp. It read 0.336 % before the change of R2. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the corners, run before the change of R2, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) and from the fitted model with and without the kit's resistor tc1, from the model bench run by `make plots` on the sources of commit df20603, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
+VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), from `make plots` on the sources of commit be5c485, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
-VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on commit 9db3a3f, 2026-12-25 (core extracted).
+VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on the sources of commit be5c485, 2026-12-25 (core extracted).
 
 ## 3 Layout
 
-readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 135 resistor units and ten dummies share one orientation, with R2A and R2B interleaved in column pairs mirrored about R1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
+readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 134 resistor units and eleven dummies share one orientation in five rows. R2A and R2B fill eight columns each, interleaved in column pairs mirrored about R1, and R3 and R4 + R5 share the divider's ten columns in column pairs on one centroid. R5's lower end meets the VSS tap on metal1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
 
-A few departures from ideal matching remain, and none of them is simulated apart from the extracted capacitance. In the resistor array, six series links between column pairs of R2A and R2B run through the channel with met3 of unequal length, R1 sits half a row above the common centroid of R2A and R2B, and the parallel unit of R2B sits at the edge of the matched block, which moves its centroid about 1.5 um along the rows. The VE2 ring of the PNP array meets the edge and corner Q2 units in slightly different shapes, and the end dummies of the mirror load are L 4 where the load is L 10.
+A few departures from ideal matching remain, and none of them is simulated apart from the extracted capacitance. Each of R2A, R2B and R3 ends in two units in parallel in the bottom row, and a parallel unit weighs a quarter of a series one, so R2A and R2B sit 0.58 um apart along the rows and R3 sits 1.2 um along the rows and 5.1 um above R4 + R5. The series links between column pairs run through the channel in met3 of unequal length (92 um in all for R2A, 122 um for R2B), each arm's riser to the channel runs beside one unit of its pair only, and R1 sits 15.8 um above the centroid of R2A and R2B. The array has no dummy rows, so the top and bottom rows sit at its edges. The VE2 ring of the PNP array meets the edge and corner Q2 units in slightly different shapes, and the end dummies of the mirror load are L 4 where the load is L 10.
 
 ![readyref_core layout](doc/readyref_core_layout.png)
 
-The layout of readyref_core, drawn from the GDS of `make layout` on commit 1ddf4c8 by `make layout-png` (KLayout in batch).
+The layout of readyref_core, drawn from the GDS of `make layout` on commit be5c485 by `make layout-png` (KLayout in batch).
 
 ## 4 Use
 
@@ -101,12 +105,12 @@ The main job runs the wake-up at the typical corner, from power-down through EN 
 make wake
 ```
 
-The tests build everything from source (netlists, the sequencer model and the core's GDS), run the known-answer tests of the measurement scripts, and run `signoff run` on both configurations:
+The tests build everything from source (netlists, the sequencer model and the core's GDS), run the known-answer tests of the measurement scripts and of the restored resistor models, and run `signoff run` on both configurations:
 
 ```
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 1262 s on commit df20603, 1026 s on commit eefed52 and 988 s on commit dd591f8 (2026-12-25), with the same figures but for the model's agreement (see section 2), under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
 
-Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Four records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).
+Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Five records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

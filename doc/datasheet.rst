@@ -114,7 +114,7 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit 0852e66
+``signoff run`` inside ``.ci/run`` on a clean clone of commit 95be8a8
 (2026-12-25), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model
 rows come from the fitted Verilog-A model in the same run.
@@ -158,20 +158,20 @@ stated coefficients predict for silicon, and R2/R1 is set for them.
      - extracted, dc bench, ``make mismatch-seeds`` on be5c485
    * - Temperature coefficient, box method, -40 to 85 C, ngspice
      - 31.3
-     - 32.6
+     - 32.5
      - 33.7
      - ppm/C
      - extracted, tc bench
    * - Temperature coefficient, body coefficient restored, combined library
-     - 20.1
-     - 25.2
-     - 25.2
+     - 24.8
+     - 25.5
+     - 26.1
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, body coefficient restored, device library
-     - 12.3
-     - 14.3
-     - 14.3
+     - 13.5
+     - 14.4
+     - 14.4
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, model with the combined library's tc1
@@ -229,9 +229,9 @@ stated coefficients predict for silicon, and R2/R1 is set for them.
      - nA
      - extracted, idd bench
    * - Model against transistors, -40 to 85 C
+     - 0.32
      - 0.46
-     - 0.46
-     - 0.67
+     - 0.66
      - mV
      - model and extracted, model bench
 
@@ -277,8 +277,8 @@ the macro was powered down.
 
 .. image:: wake.png
 
-The wake bench of ``make plots`` on the sources of commit be5c485 made the
-figure (core extracted).
+The figure is from the wake bench in the run of section 4 (core
+extracted).
 
 6 Output impedance and load
 ===========================
@@ -322,7 +322,7 @@ table gives both at tt, with the core extracted.
    * - With the bodies' thermal noise restored
      - 83.3 uV rms
      - 1026 nV/rtHz
-     - silicon bench, ``make plots`` on commit be5c485
+     - silicon bench, the run of section 4
 
 The restored figure is the one to expect on silicon, as far as the kit
 states the resistor's noise (thermal only). ngspice has no periodic noise
@@ -350,8 +350,8 @@ the built macro was reviewed on the earlier R2 of 39.5 units (design
 review R5.2), put about 58 % of the variance in the amplifier's
 pfet_01v8_lvt mirror load and 35 % in the input pair. At ss_cold the row's
 seed set gave 3.20 mV (``make mismatch-cold`` on commit 1ddf4c8, before
-R2 changed). The histogram below is the row's set, from ``make plots`` on
-the sources of commit be5c485.
+R2 changed). The histogram below is the row's set, from the run of
+section 4.
 
 .. image:: mismatch.png
 
@@ -361,14 +361,14 @@ the sources of commit be5c485.
 The figure shows VREF against temperature at three corners, on
 transistors as ngspice gives them and with the body coefficient restored
 under each of the kit's readings (silicon bench), and from the fitted
-model with and without the combined library's tc1 (model bench), from
-``make plots`` on the sources of commit be5c485, core extracted.
+model with and without the combined library's tc1 (model bench), from the
+run of section 4, core extracted. The figures are drawn by
+``scripts/plots.tcl``.
 
 .. image:: vref_temperature.png
 
 Supply rejection is 60.4 dB or more at DC and 36.0 dB or more at 100 kHz
-over the corners (psrr bench, core extracted, the run of section 4). The
-figure is from ``make plots`` on the sources of commit be5c485.
+over the corners (psrr bench, core extracted, the run of section 4).
 
 .. image:: psrr.png
 

@@ -431,7 +431,9 @@ device library's reading and 0.14 mV high in plain ngspice. The -40 C
 point is the lowest of the restored curves, so their coefficient read
 low. FAST now falls at 40 us, after VRAW has settled at every corner, and
 VREF is read from 50 us to 60 us, which gave 0.74897 V at that point in
-the same run folder. The model's deck uses the same sources, so that the
+the same run folder. The CI run of commit 95be8a8 then gave 26.1 ppm/C at
+ss_cold under the combined reading and 24.8 to 26.1 ppm/C over the four
+corners. The model's deck uses the same sources, so that the
 model is compared with the transistors under one stimulus.
 
 2 Tool failures

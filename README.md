@@ -4,7 +4,7 @@
 
 # readyref
 
-readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is set for a flat VREF on silicon, where res_xhigh_po's body has a temperature coefficient that ngspice drops, and the project's silicon bench restores it, and the body's noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is set for a flat VREF on silicon. There the res_xhigh_po body has a temperature coefficient that ngspice drops, so the project's silicon bench restores it, and the body's thermal noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -41,7 +41,7 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 0852e66, 2026-12-25, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
+The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 95be8a8, 2026-12-25, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, so the table gives the temperature coefficient in three forms, each named for what it is. The tc rows are ngspice's own figure with the kit's models as they are. The silicon rows are the same tc deck run by the silicon bench with the body coefficient restored, once as the combined library states it (tc1 = -1.47e-3 - 5e-7 Rs) and once as the device library (libs.ref) does (tc1 = -1.47e-3, scaled with the resistor corner), in copies of the kit's models made at run time. Neither reading is settled here, so both are held to the specification's 60 ppm/C in rows of the project's own. The silicon figures are what the kit's stated coefficients predict for silicon, and R2/R1 is set for them.
 
@@ -50,11 +50,11 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 | VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7508 V | | met |
 | VREF after wake-up, every corner | 0.735 to 0.765 V | | 0.7475 to 0.7514 V | met |
 | VREF sigma under mismatch, untrimmed, 100 samples | at most 4 mV | 2.90 mV | | met; five seed sets pooled give 3.16 mV (`make mismatch-seeds` on be5c485, `doc/notes.rst` 3.6) |
-| Box-method TC, -40 to 85 C, ngspice (body coefficient dropped) | at most 60 ppm/C | 32.6 ppm/C | 33.7 ppm/C (ss_cold) | met |
-| The same, stretch | at most 30 ppm/C | 32.6 ppm/C | 33.7 ppm/C (ss_cold) | missed (stretch, gates nothing) |
+| Box-method TC, -40 to 85 C, ngspice (body coefficient dropped) | at most 60 ppm/C | 32.5 ppm/C | 33.7 ppm/C (ss_cold) | met |
+| The same, stretch | at most 30 ppm/C | 32.5 ppm/C | 33.7 ppm/C (ss_cold) | missed (stretch, gates nothing) |
 | Box-method TC of the core alone, ngspice | at most 60 ppm/C | 34.3 ppm/C | 35.1 ppm/C (ss_cold) | met (`readyref_core.toml`, three corners) |
-| Box-method TC, body coefficient restored, combined library | at most 60 ppm/C (own row) | 25.2 ppm/C | 25.2 ppm/C (tt) | met, also under the stretch 30 ppm/C |
-| Box-method TC, body coefficient restored, device library | at most 60 ppm/C (own row) | 14.3 ppm/C | 14.3 ppm/C (tt) | met, also under the stretch 30 ppm/C |
+| Box-method TC, body coefficient restored, combined library | at most 60 ppm/C (own row) | 25.5 ppm/C | 26.1 ppm/C (ss_cold) | met, also under the stretch 30 ppm/C |
+| Box-method TC, body coefficient restored, device library | at most 60 ppm/C (own row) | 14.4 ppm/C | 14.4 ppm/C (tt) | met, also under the stretch 30 ppm/C |
 | DC PSRR | at least 45 dB | 77.0 dB | 60.4 dB (ss_rlow_hot) | met |
 | PSRR at 100 kHz (stretch) | at least 30 dB | 36.6 dB | 36.0 dB (ss_rlow_hot) | met |
 | Loop phase margin, 10 pF, filter in place | at least 55 deg | 79.9 deg | 76.3 deg (ff_hot) | met |
@@ -66,24 +66,24 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
 | Active supply current | at most 25 uA | 12.4 uA | | met |
 | Power-down current, ff_hot | at most 100 nA | | 6.1 nA | met |
-| Model against transistors, -40 to 85 C | at most 3 mV | 0.458 mV | 0.667 mV (ss_rlow_hot) | met (model and extracted core) |
+| Model against transistors, -40 to 85 C | at most 3 mV | 0.455 mV | 0.655 mV (ss_rlow_hot) | met (model and extracted core) |
 | Sequencer testbench failures | 0 | 0 | | met (logic, one listed known miss) |
 | Unknown sequencer outputs after reset, Icarus | 0 | 0 | | met (logic) |
 | Sequencer flow: routing violations | 0 | 0 | | met (sky130hd flow) |
 | Sequencer flow: worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.20 ns | met (sky130hd flow) |
 | Sequencer flow: worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.172 ns | met (sky130hd flow) |
 
-The silicon rows range from 20.1 to 25.2 ppm/C (combined library) and 12.3 to 14.3 ppm/C (device library) over the four corners. The model bench's own estimate with the combined library's tc1 restored gives 19.1 to 23.5 ppm/C (21.5 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). Before R2 moved from 39.5 to 38.5 units a side, ngspice read about 21 ppm/C while the combined reading on transistors gave about 62 ppm/C, over the limit (`doc/notes.rst`, 1.32).
+The silicon rows range from 24.8 to 26.1 ppm/C (combined library) and 13.5 to 14.4 ppm/C (device library) over the four corners. The model bench's own estimate with the combined library's tc1 restored gives 19.1 to 23.5 ppm/C (21.5 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). Before R2 moved from 39.5 to 38.5 units a side, ngspice read about 21 ppm/C while the combined reading on transistors gave about 62 ppm/C, over the limit (`doc/notes.rst`, 1.32). The tc deck now lets FAST fall only once VRAW has settled, because a cold point read while VREF still followed VRAW through RF put the combined reading at ss_cold 6 ppm/C low (`doc/notes.rst`, 1.33).
 
 The output noise at tt from 10 Hz to 100 kHz is 79.8 uV rms with ngspice's silent res_xhigh_po bodies (output bench, `make output` on 0852e66) and 83.3 uV rms with the bodies' thermal noise restored (silicon bench in the CI run above), 1026 nV/rtHz at 1 kHz. The worst error at READY on 1.62 V comes from the ramp case at ss with low resistors, -40 C, where READY rises at 1.46 V of a 1 ms supply ramp while VREF still follows the supply, the failure that `signoff/pending` lists as ready_slow_ramp. It read 0.336 % before the change of R2. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the corners, run before the change of R2, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), from `make plots` on the sources of commit be5c485, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
+VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), drawn by `scripts/plots.tcl` from the CI run on 95be8a8, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
-VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench run by `make plots` on the sources of commit be5c485, 2026-12-25 (core extracted).
+VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench in the CI run on 95be8a8, 2026-12-25 (core extracted).
 
 ## 3 Layout
 
@@ -111,6 +111,6 @@ The tests build everything from source (netlists, the sequencer model and the co
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 989 s on commit 95be8a8 and 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Five records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

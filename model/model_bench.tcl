@@ -10,6 +10,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/model/fit.tcl
 source $root/scripts/deck.tcl
+source $root/scripts/resistor_models.tcl
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -26,9 +27,9 @@ cd $run
 # Fit settings
 # -----------------------------------------------------------------------------
 # The currents and common modes are those that model/blocks.sp forces. The
-# kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6 from
-# 25 C, which ngspice drops. The unit's heads, 0.6 % of it, are taken at the
-# body's sheet resistance.
+# silicon card adds the res_xhigh_po body coefficient that ngspice drops, as
+# the combined library states it about 25 C. The unit's heads, 0.6 % of it,
+# are taken at the body's sheet resistance.
 
 set tnom         27.0
 set tnomr        25.0
@@ -36,7 +37,6 @@ set currents     {1.0e-6 1.5e-6 2.2e-6}
 set common_low   0.30
 set common_high  1.20
 set unit_squares [expr {(25.8 - 0.0592) / (5.73 - 0.056)}]
-set kit_tc2      2.7e-6
 
 # The amplifier's gain and bandwidth shape only transients. They are the
 # model's defaults, set for the loop bench's crossover near 150 kHz and DC
@@ -90,7 +90,7 @@ if {[catch {
 } message]} {fail $message}
 
 set sheet   [expr {[dict get $resistors runit] / $unit_squares}]
-set kit_tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
+lassign [resistor::coefficients combined $sheet] kit_tc1 kit_tc2
 
 # RF is sixteen filter units, and the bypass is read in parallel with it.
 set rf     [expr {16 * [dict get $resistors filter_unit]}]

@@ -111,6 +111,6 @@ The tests build everything from source (netlists, the sequencer model and the co
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 989 s on commit 95be8a8 and 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 922 s on commit 603e378, with every figure equal to those of the run on 95be8a8 (989 s), and 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Five records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

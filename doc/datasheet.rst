@@ -331,10 +331,11 @@ analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 8 Power-down
 ============
 
-With EN low every node of the analog section is held at a rail: the bias
-and the amplifier are off, VO and the filter output are pulled to VSS, and
-the sequencer is held in reset with KICK, FAST and READY low. The supply
-current is 6.1 nA at ff_hot, 1.98 V, 85 C (idd bench, core extracted).
+With EN low the bias and the amplifier are off, VO and the filter output
+are pulled to VSS, and the sequencer is held in reset with KICK, FAST and
+READY low. A few nodes of the start-up cell sit between off devices
+instead of at a rail (section 14). The supply current is 6.1 nA at ff_hot,
+1.98 V, 85 C (idd bench, core extracted, the run of section 4).
 
 9 Mismatch
 ==========

@@ -17,7 +17,7 @@ MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 
 CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 
-.PHONY: all netlists lvs-netlists sequencer layout test measure-test wake headroom plots clean
+.PHONY: all netlists lvs-netlists sequencer layout test measure-test centroid-test wake headroom plots clean
 .PHONY: crossings pgood-trip mismatch-cold mismatch-seeds layout-png sequencer-tb flow model output model-frames
 all: netlists lvs-netlists sequencer layout
 
@@ -81,7 +81,12 @@ measure-test:
 	tclsh tests/flow_test.tcl
 	tclsh tests/silicon_test.tcl
 
-test: all measure-test
+# Centroids and counts of the drawn core, dummies included, which LVS
+# leaves out
+centroid-test: layout
+	tclsh tests/centroid_test.tcl build/layout/readyref_core.gds
+
+test: all measure-test centroid-test
 	signoff run -j $(JOBS) signoff/readyref_core.toml
 	signoff run -j $(JOBS) signoff/readyref.toml
 

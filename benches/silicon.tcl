@@ -4,8 +4,9 @@
 # =============================================================================
 #
 # Usage: tclsh benches/silicon.tcl (a command bench of signoff)
-# Prints "tc_combined_ppm = N", "tc_libsref_ppm = N", "noise_uv = N" and
-# "density_1k_nv = N". Every other line goes to the logs in SIGNOFF_DIR.
+# Prints "tc_combined_ppm = N", "tc_libsref_ppm = N", "noise_uv = N",
+# "density_1k_nv = N" and "kit_unit_error_pct = N". Every other line goes to
+# the logs in SIGNOFF_DIR.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/scripts/deck.tcl
@@ -16,7 +17,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {fail "$name is not set"}
 }
 cd $env(SIGNOFF_DIR)
@@ -27,8 +28,15 @@ cd $env(SIGNOFF_DIR)
 # A restored unit must follow the kit's polynomial within 2 % of its
 # temperature term, and the noisy unit must give its thermal noise within
 # 2 %, so a kit file that the restoration misreads fails here.
+#
+# The libsref unit must also give the ratios R(T)/R(25) of a unit run
+# through ngspice's own library within 3 % of the temperature term. The
+# heads of the two libraries part them by 0.4 to 1.2 % at the three resistor
+# corners, and a tc1 scaled with the corner departs by about 12 % at the
+# high and low ones.
 
 set unit_tolerance  0.02
+set kit_tolerance   0.03
 set noise_tolerance 0.02
 
 proc read_text {path} {
@@ -86,15 +94,16 @@ dict for {name spec} $copies {
 # Unit check
 # -----------------------------------------------------------------------------
 
+file copy -force $root/benches/resistor_sheet.sp sheet.sp
+set sheet [figure [simulate sheet] sheet_ohm]
+
 set unit_deck [read_text $root/benches/resistor_unit.sp]
 set units {}
 foreach name {plain combined libsref} {
     set copy [expr {$name eq "plain" ? "header.spice" : "header_$name.spice"}]
     write_text unit_$name.sp [string map [list ".include header.spice" ".include $copy"] $unit_deck]
-    set text [simulate unit_$name]
-    if {[catch {resistor::unit_points $text} points]} {fail "unit_$name.sp: $points"}
+    if {[catch {resistor::unit_points [simulate unit_$name]} points]} {fail "unit_$name.sp: $points"}
     dict set units $name $points
-    set sheet [figure $text sheet_ohm]
 }
 foreach reading {combined libsref} {
     if {[catch {resistor::check_unit [dict get $units plain] [dict get $units $reading] $reading $sheet} error]} {
@@ -104,6 +113,38 @@ foreach reading {combined libsref} {
         fail [format "a restored unit (%s) departs from the kit's polynomial by %.1f %% of its temperature term" $reading [expr {100 * $error}]]
     }
 }
+
+# -----------------------------------------------------------------------------
+# Kit comparison
+# -----------------------------------------------------------------------------
+# The same unit deck through ngspice's own library, at the section that
+# matches the corner's resistor parameter file
+
+set kit_library $env(PDK_ROOT)/$resistor::kit_library
+if {![file readable $kit_library]} {fail "cannot read $kit_library"}
+if {[catch {resistor::kit_section $header} section]} {fail $section}
+write_text header_kit.spice ".lib $kit_library $section\n"
+write_text unit_kit.sp [string map [list ".include header.spice" ".include header_kit.spice"] $unit_deck]
+if {[catch {resistor::unit_points [simulate unit_kit]} points]} {fail "unit_kit.sp: $points"}
+dict set units kit $points
+
+if {[catch {resistor::compare_kit [dict get $units kit] [dict get $units libsref]} error]} {
+    fail "kit comparison: $error"
+}
+
+# Ratios of both units
+set kit_ratios      [resistor::ratios [dict get $units kit]]
+set restored_ratios [resistor::ratios [dict get $units libsref]]
+set lines [list "section $section of [file tail $kit_library]" [format "%8s  %10s  %10s" temp kit libsref]]
+dict for {temp ratio} $kit_ratios {
+    lappend lines [format "%8.1f  %10.6f  %10.6f" $temp $ratio [dict get $restored_ratios $temp]]
+}
+write_text kit_ratios.txt "[join $lines "\n"]\n"
+
+if {$error > $kit_tolerance} {
+    fail [format "the restored libsref unit departs from section %s of ngspice's library by %.1f %% of its temperature term" $section [expr {100 * $error}]]
+}
+set kit_error [format %.2f [expr {100 * $error}]]
 
 # -----------------------------------------------------------------------------
 # Temperature coefficient
@@ -137,5 +178,6 @@ if {abs($ratio - 1) > $noise_tolerance} {
 }
 dict set results noise_uv [figure $text noise_uv]
 dict set results density_1k_nv [figure $text density_1k_nv]
+dict set results kit_unit_error_pct $kit_error
 
 dict for {name value} $results {puts "$name = $value"}

@@ -392,6 +392,13 @@ namespace eval amp {
         vline m2 $xline $ylo $yhi $width
     }
 
+    # The mirror gate carries a label but no port, so that an extraction
+    # can tell the mirror's two sides apart.
+    set x [lindex [dict get $line MIRROR] 0]
+    set y [tcl::mathfunc::min {*}[dict get $span MIRROR]]
+    box [f [expr {$x - 0.2}]] [f [expr {$y - 0.2}]] [f [expr {$x + 0.2}]] [f [expr {$y + 0.2}]]
+    label MIRROR c metal2
+
     proc pin {net edge} {
         variable line
         variable ytop

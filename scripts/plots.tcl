@@ -70,7 +70,7 @@ foreach corner $names {
     append panels "set title '$corner'
 plot \$$corner using 1:2 with points pt 7 title 'transistors, ngspice', \\
      \$${corner}_combined using 1:2 with linespoints pt 5 title 'transistors, tc1 restored (combined)', \\
-     \$${corner}_libsref using 1:2 with linespoints pt 9 title 'transistors, tc1 restored (libs.ref)', \\
+     \$${corner}_libsref using 1:2 with linespoints pt 9 title 'transistors, tc1 restored (device library)', \\
      \$$corner using 1:3 with lines lw 2 title 'model', \\
      \$$corner using 1:4 with lines dt 2 title 'model, tc1 restored (combined)'
 "

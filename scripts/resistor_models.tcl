@@ -3,19 +3,36 @@
 # =============================================================================
 
 namespace eval resistor {
-    variable tnom_kit    25.0
     variable tnom_spice  27.0
     variable tc2         2.7e-6
     variable sheet_param sw_sky130_fd_pr__res_xhigh_po_rs
+    variable kit_library sky130A/libs.tech/ngspice/sky130.lib.spice
+    variable number      {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
 
     # tc1 of the res_xhigh_po body against its sheet resistance SHEET
-    # (Ohm per square), as the combined library and the device library
-    # (libs.ref) state it. The device library scales -5e-7 Rs by its
-    # variation multiplier, which is (Rs - 2000) / 2000 at its corners.
+    # (Ohm per square), and the temperature about which it holds. The
+    # combined library puts it on the body's .model card about 25 C. The
+    # device library (libs.ref) writes a fixed one on the body element and
+    # comments out its tnom line, so it holds about ngspice's 27 C at every
+    # corner.
     variable tc1_formula
     array set tc1_formula {
         combined {-1.47e-3 - 5e-7 * SHEET}
-        libsref  {-1.47e-3 - 5e-7 * (SHEET - 2000.0)}
+        libsref  {-1.47e-3}
+    }
+    variable tnom
+    array set tnom {
+        combined 25.0
+        libsref  27.0
+    }
+
+    # Sections of ngspice's own library for the combined library's resistor
+    # parameter files
+    variable kit_sections
+    array set kit_sections {
+        parameters_res_nom.spice  tt
+        parameters_res_high.spice hh
+        parameters_res_low.spice  ll
     }
 }
 
@@ -23,24 +40,27 @@ namespace eval resistor {
 proc resistor::coefficients {reading sheet} {
     variable tc1_formula
     variable tc2
+    variable number
     if {![info exists tc1_formula($reading)]} {error "unknown reading '$reading'"}
-    if {![string is double -strict $sheet] || $sheet <= 0} {error "sheet resistance '$sheet' is not a positive number"}
+    if {![regexp "^$number\$" $sheet] || $sheet <= 0} {error "sheet resistance '$sheet' is not a positive number"}
     return [list [expr [string map [list SHEET $sheet] $tc1_formula($reading)]] $tc2]
 }
 
-# The kit's polynomial about 25 C, 1 + a dt + b dt^2, written about ngspice's
-# tnom as SCALE (1 + tc1 dt' + tc2 dt'^2). SCALE, tc1 and tc2 are returned as
-# SPICE expressions in the sheet resistance parameter of the kit's models.
+# The kit's polynomial about the reading's tnom, 1 + a dt + b dt^2, written
+# about ngspice's tnom as SCALE (1 + tc1 dt' + tc2 dt'^2). SCALE, tc1 and tc2
+# are returned as SPICE expressions in the sheet resistance parameter of the
+# kit's models.
 proc resistor::expansion {reading} {
     variable tc1_formula
     variable tc2
-    variable tnom_kit
+    variable tnom
     variable tnom_spice
     variable sheet_param
     if {![info exists tc1_formula($reading)]} {error "unknown reading '$reading'"}
-    set shift [expr {$tnom_spice - $tnom_kit}]
+    set shift [expr {$tnom_spice - $tnom($reading)}]
     set a     "([string map [list SHEET $sheet_param] $tc1_formula($reading)])"
     set b     $tc2
+    if {$shift == 0} {return [list 1 $a $b]}
     set scale "(1+$a*$shift+$b*$shift*$shift)"
     return [list $scale "($a+2*$b*$shift)/$scale" "$b/$scale"]
 }
@@ -51,8 +71,9 @@ proc resistor::expansion {reading} {
 # ngspice turns the body, a voltage-dependent expression, into a behavioural
 # element that drops the tc1 and tc2 of its .model card, and it makes no
 # noise. It does apply coefficients written on the element itself, about its
-# own tnom of 27 C, so the kit's polynomial about 25 C is expanded about
-# 27 C, with the value at 27 C folded into the expression.
+# own tnom of 27 C, so the combined library's polynomial about 25 C is
+# expanded about 27 C, with the value at 27 C folded into the expression.
+# The device library's polynomial already holds about 27 C.
 #
 # BODY behavioural keeps the kit's voltage dependence. BODY linear writes
 # the body as a plain resistor at its zero-bias value, which ngspice gives
@@ -103,31 +124,32 @@ proc resistor::restore {text reading body} {
 # -----------------------------------------------------------------------------
 # PLAIN and RESTORED map temperatures to one unit's resistance with the
 # kit's models and with a restored copy. Their difference is the body's
-# temperature term, R (tc1 dt + tc2 dt^2) with dt from 25 C, because the
-# heads are the same in both. Returns the largest error of that term at the
-# points more than 20 C from 25 C, as a fraction of the expected term.
+# temperature term, R (tc1 dt + tc2 dt^2) with dt from the reading's tnom,
+# because the heads are the same in both. Returns the largest error of that
+# term at the points more than 20 C from that tnom, as a fraction of the
+# expected term.
 
 proc resistor::check_unit {plain restored reading sheet} {
-    variable tnom_kit
+    variable tnom
     lassign [coefficients $reading $sheet] tc1 tc2
     set worst  0.0
     set points 0
     dict for {temp ohm} $plain {
         if {![dict exists $restored $temp]} {error "no restored value at $temp C"}
-        set dt [expr {$temp - $tnom_kit}]
+        set dt [expr {$temp - $tnom($reading)}]
         if {abs($dt) < 20} continue
         set expected [expr {$tc1 * $dt + $tc2 * $dt * $dt}]
         set measured [expr {([dict get $restored $temp] - $ohm) / $ohm}]
         set worst [expr {max($worst, abs($measured - $expected) / abs($expected))}]
         incr points
     }
-    if {$points < 2} {error "$points unit points more than 20 C from $tnom_kit C, at least 2 are needed"}
+    if {$points < 2} {error "$points unit points more than 20 C from $tnom($reading) C, at least 2 are needed"}
     return $worst
 }
 
 # Records "unit_point TEMP OHM" from an ngspice log, as a dict
 proc resistor::unit_points {text} {
-    set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    variable number
     set points [dict create]
     foreach line [split $text "\n"] {
         if {![regexp {^\s*unit_point\s} $line]} continue
@@ -140,4 +162,53 @@ proc resistor::unit_points {text} {
     }
     if {[dict size $points] == 0} {error "no unit_point records"}
     return $points
+}
+
+# -----------------------------------------------------------------------------
+# Kit comparison
+# -----------------------------------------------------------------------------
+# ngspice's own library loads the device library's unit with the
+# coefficients that the element carries, so a lone unit run through it gives
+# known ratios R(T)/R(25) for the libsref reading. The heads of the two
+# libraries differ, so the ratios agree only to a small share of the
+# temperature term.
+
+# Section of ngspice's library for the resistor parameter file of HEADER
+proc resistor::kit_section {header} {
+    variable kit_sections
+    set files [regexp -all -inline -line {^\.include\s+\S*/(parameters_res_\w+\.spice)\s*$} $header]
+    if {[llength $files] != 2} {
+        error "the header includes [expr {[llength $files] / 2}] resistor parameter files, not 1"
+    }
+    set name [lindex $files 1]
+    if {![info exists kit_sections($name)]} {error "no section of ngspice's library for $name"}
+    return $kit_sections($name)
+}
+
+# R(T)/R(25) of each unit point
+proc resistor::ratios {points} {
+    if {![dict exists $points 25.0]} {error "no unit point at 25 C"}
+    set reference [dict get $points 25.0]
+    set ratios [dict create]
+    dict for {temp ohm} $points {dict set ratios $temp [expr {$ohm / $reference}]}
+    return $ratios
+}
+
+# Largest departure of RESTORED's ratios from KIT's at the points more than
+# 20 C from 25 C, as a fraction of the kit's temperature term there
+proc resistor::compare_kit {kit restored} {
+    set kit      [ratios $kit]
+    set restored [ratios $restored]
+    set worst  0.0
+    set points 0
+    dict for {temp ratio} $kit {
+        if {![dict exists $restored $temp]} {error "no restored value at $temp C"}
+        if {abs($temp - 25.0) < 20} continue
+        set term [expr {$ratio - 1}]
+        if {$term == 0} {error "the kit unit has no temperature term at $temp C"}
+        set worst [expr {max($worst, abs([dict get $restored $temp] - $ratio) / abs($term))}]
+        incr points
+    }
+    if {$points < 2} {error "$points kit points more than 20 C from 25 C, at least 2 are needed"}
+    return $worst
 }

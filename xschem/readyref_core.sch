@@ -66,9 +66,9 @@ C {sky130_fd_pr/res_xhigh_po.sym} 400 300 0 0 {name=R2AH[1:0] W=5.73 L=25.8 mode
 C {lab_pin.sym} 400 270 0 1 {name=l25 lab=N2AH}
 C {lab_pin.sym} 400 330 0 1 {name=l26 lab=VA}
 C {lab_pin.sym} 380 300 0 0 {name=l27 lab=VSS}
-T {38.5 units, R2/R1 = 9.625, for a flat VREF on silicon with
-the body's tc1 under both of the kit's readings. ngspice drops
-that tc1 and reads a larger coefficient here than silicon will.} 330 340 0 0 0.2 0.2 {}
+T {38.5 units, R2/R1 = 9.625, centred on the device library's
+body tc1, where VREF peaks near 25 C. The combined library's tc1
+leaves VREF rising from -40 to 85 C. ngspice drops both.} 330 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 700 300 0 0 {name=R2B[37:0] W=5.73 L=25.8 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 270 0 1 {name=l28 lab=VFB,N2B[36:0]}
 C {lab_pin.sym} 700 330 0 1 {name=l29 lab=N2B[36:0],N2BH}

@@ -18,8 +18,9 @@ Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current
 through R1. A two-stage Miller error amplifier with a large nfet_01v8_lvt
 input pair holds the two branch nodes equal, and the R3/R4/R5 divider sums
 VEB with the scaled PTAT term. Every resistor is a res_xhigh_po unit, and
-R2/R1 is set for a flat VREF with the temperature coefficient of the
-resistor body that ngspice drops (section 4). A MOS Widlar reference biases the amplifier, and a start-up cell pulls both
+R2/R1 is centred on silicon, with the temperature coefficient of the
+resistor body that ngspice drops (section 4). A MOS Widlar reference
+biases the amplifier, and a start-up cell pulls both
 self-biased loops off zero. The output filter RF (about 3.5 MOhm) with the
 10 pF load sets a 4.5 kHz corner for supply rejection, and a switch shorts
 RF while VREF settles. A sequencer clocked at 1 MHz kicks the start-up,
@@ -114,8 +115,8 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit 95be8a8
-(2026-12-25), with readyref_core extracted from its layout (capacitance
+``signoff run`` inside ``.ci/run`` on a clean clone of commit f0e15cb
+(2026-12-26), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model
 rows come from the fitted Verilog-A model in the same run.
 
@@ -123,10 +124,17 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the
 temperature coefficient is given three ways. The ngspice rows use the
 kit's models as they are. The silicon rows run the same tc deck with the
 body coefficient restored in copies of the kit's models made at run time,
-once as the kit's combined library states it (tc1 = -1.47e-3 - 5e-7 Rs,
-tc2 = 2.7e-6, about 25 C) and once as its device library states it
-(tc1 = -1.47e-3, moved by the resistor corner). They are what the kit's
-stated coefficients predict for silicon, and R2/R1 is set for them.
+once as the kit's combined library states it on the body's model card
+(tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6, about 25 C) and once as its
+device library writes it on the body element (tc1 = -1.47e-3,
+tc2 = 2.7e-6, the same at every corner, about 27 C). ngspice's own kit
+library applies the second, and a lone restored unit agrees with a unit
+run through that library within 1.22 % of the temperature term at every
+corner. The silicon rows are what the kit's stated coefficients predict
+for silicon. R2/R1 is centred on the device library's reading, where VREF
+peaks between 20 C and 27 C. Under the combined reading VREF rises by
+2.3 mV to 2.5 mV from -40 C to 85 C at every corner, so its coefficient is
+a residual slope.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +177,9 @@ stated coefficients predict for silicon, and R2/R1 is set for them.
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, body coefficient restored, device library
-     - 13.5
-     - 14.4
-     - 14.4
+     - 13.2
+     - 14.3
+     - 15.4
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, model with the combined library's tc1
@@ -383,6 +391,13 @@ The PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies. The
 134 resistor units and eleven dummies lie in five rows, R2A and R2B
 interleaved in column pairs mirrored about R1, and R3 interleaved with
 R4 + R5 on one centroid. The input pair is drawn ABBA with end dummies.
+LVS does not see dummies, so a centroid and count test of the project's
+own (``make test``) counts every group of the extracted core and holds
+its centroids. In the run of section 4 the PNP array, the input pair and
+the mirror load sit on exact common centroids, R2B lies 0.58 um from R2A
+along the rows, R1 lies 13.3 um above the centroid of R2A and R2B, and
+R4 + R5 lie 1.2 um along and 5.1 um below R3, because of the parallel end
+units and R1's column over a dummy.
 The bias, start-up and filter cells and the sequencer are not drawn yet,
 so the macro has no full layout or abstract.
 

@@ -16,7 +16,9 @@ ranges (R3). A proposed repair of the READY flop that powers up set was
 reviewed before it was built (R4), by reading and by simulation in decks
 outside the project, which are not kept. The built macro was then reviewed
 by reading its netlists, layout scripts, decks and logs and by simulation
-in folders of its own (R5). The table below gives each finding with its
+in folders of its own (R5). The redesign of the resistor network was
+reviewed by reading the change and its CI run, with an extraction and
+runs in a folder of its own (R6). The table below gives each finding with its
 failing case, its severity, the fix that went into the design, and the
 bench or run that covers it. A finding not repaired yet says so and stands
 in ``signoff/pending``.
@@ -200,8 +202,9 @@ in ``signoff/pending``.
        device library's. ngspice itself gave about 21 ppm/C.
      - high
      - R2 is 38.5 units a side (R2/R1 = 9.625) and R3 18.5 units, for about
-       25 ppm/C under the combined reading and 14 ppm/C under the device
-       library's (``doc/notes.rst``, 1.32).
+       25 ppm/C under the combined reading and 13 to 15 ppm/C under the
+       device library's, read as the kit writes it (``doc/notes.rst``,
+       1.32 and 1.34).
      - ``silicon`` bench at every corner (rows tc_silicon_combined and
        tc_silicon_libsref), with its own check of a lone restored unit
    * - R5.2
@@ -281,6 +284,50 @@ in ``signoff/pending``.
      - Not repaired. In the corner ss_rlow_hot at -40 C the wake bench's
        ramp case reads 0.481 % against the 0.5 % limit.
      - Open (``signoff/pending``, ready_slow_ramp)
+   * - R6.1
+     - Nothing in ``make test`` read device positions, so README's
+       matching figures were typed by hand, and one was wrong (R1 lies
+       13.3 um above the centroid of R2A and R2B, not 15.8 um). With one
+       end dummy of the resistor array removed, the extraction held 144
+       units against the schematic's 145, and LVS and DRC still passed.
+     - medium
+     - ``tests/centroid_test.tcl`` extracts the core flat with its labels,
+       reduces each resistor group in series and parallel (a parallel unit
+       weighs a quarter), holds six centroid pairs to tolerances stated
+       beside them, and counts every group and every model, dummies
+       included. README's matching figures are its output.
+     - ``make test`` in the CI run of commit f0e15cb, with two planted
+       layout cases (an input pair device out of its ABBA place, an end
+       dummy left out) that pass signoff's LVS and fail the test
+   * - R6.2
+     - The silicon bench scaled the device library's tc1 with the resistor
+       corner (-1.62e-3 at the high corner) and expanded it about 25 C. The
+       device library writes tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body
+       element at every corner, about ngspice's 27 C, and a lone unit
+       through ngspice's own library reads R(-40)/R(25) = 1.106 at tt, hh
+       and ll alike.
+     - medium
+     - The reading is constant, as the kit writes it. The silicon bench runs
+       a lone unit through ngspice's own library at the corner's resistor
+       section and holds the restored unit's R(T)/R(25) to it within 3 % of
+       the temperature term (0.4 % to 1.2 % measured, 12 % for the old
+       reading at the high and low corners).
+     - ``silicon`` bench at every corner in the CI run of commit f0e15cb
+       (row tc_silicon_libsref, figure kit_unit_error_pct) and
+       ``tests/silicon_test.tcl``
+   * - R6.3
+     - Under the combined reading VREF rises from -40 C to 85 C at every
+       corner, by 2.3 to 2.5 mV, so its 25 ppm/C is a residual slope, while
+       the note beside R2 and README said that R2 gives a flat VREF under
+       both readings.
+     - low
+     - The note beside R2, README and the datasheet say that R2 is centred
+       on the device library's reading, where VREF peaks between 20 C and
+       27 C, and that the combined reading leaves a rising slope. Centring
+       between the two readings would need R2 between 38 and 38.5 units,
+       where ngspice's own figure rises toward 48 ppm/C.
+     - Temperature points of the ``silicon`` bench at every corner in the
+       CI run of commit f0e15cb
 
 2 Changes to the plan during design
 ===================================

@@ -11,7 +11,7 @@ readyref design notes
 
 Each failure met during design is kept here with its cause and its fix.
 Every figure in items 1.1 to 1.25 is from a schematic simulation, and
-1.28, 1.29 and 1.31 to 1.33 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
+1.28, 1.29 and 1.31 to 1.34 name their runs. Items 1.2 to 1.8 and 1.10 to 1.17 come from
 block runs made while the cells were designed, outside the project's
 benches: the amplifier, bias and start-up cells alone, with ideal sources
 and kit resistors standing in for their neighbours. Items 1.20 and 1.21
@@ -436,6 +436,30 @@ ss_cold under the combined reading and 24.8 to 26.1 ppm/C over the four
 corners. The model's deck uses the same sources, so that the
 model is compared with the transistors under one stimulus.
 
+1.34 Device library's coefficient scaled with the corner
+-------------------------------------------------------
+
+The silicon bench read the device library's body coefficient as
+tc1 = -1.47e-3 - 5e-7 (Rs - 2000) about 25 C, so it moved with the
+resistor corner (-1.62e-3 at the high corner). The device library writes
+tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body element itself, with its tnom
+line commented out, so they hold about ngspice's 27 C at every corner,
+and the .model card that carries the corner's variation multiplier is
+named by no element. A lone 5.73 um by 25.8 um unit through ngspice's own
+kit library reads R(-40)/R(25) = 1.106 and R(85)/R(25) = 0.922 at its
+sections tt, hh and ll alike. The reading is now constant about 27 C, and
+the silicon bench runs that lone unit at the section of the corner's
+resistor parameter file and holds the restored unit to it. The two
+libraries' heads part the ratios by 0.81 %, 1.22 % and 0.39 % of the
+temperature term at tt, hh and ll, against 0.28 %, 12.2 % and 11.5 % for
+the old reading, so the limit is 3 %. At tt the two readings differ only
+in their tnom and the check cannot tell them apart.
+
+The CI run of commit f0e15cb gave 14.33, 13.21, 15.38 and 14.47 ppm/C at
+tt, ss_cold, ff_hot and ss_rlow_hot under the device library's reading,
+against 14.4 and 13.5 to 14.4 ppm/C with the old reading (CI run of
+95be8a8). The combined reading and ngspice's own figure did not change.
+
 2 Tool failures
 ===============
 
@@ -529,6 +553,38 @@ polynomial about 27 C and fold its value at 27 C into the expression, and
 the bench checks a lone unit against the polynomial at -40 C and 85 C
 before it uses a copy. Written as a plain resistor at its zero-bias value,
 the body also gets its thermal noise back.
+
+2.10 Magic's environment in the centroid test
+---------------------------------------------
+
+The first centroid test restored Tcl's env array after each Magic run by
+unsetting it whole and setting it again, which cut its link to the
+process environment. The next Magic run then lacked LAYOUT_OUT, and the
+planted copy of the layout wrote its GDS over build/layout/readyref_core.gds,
+so the test then judged the planted layout as the product. The test now
+sets and unsets only the names that it adds, and the GDS was rebuilt.
+
+2.11 Parallel units at zero weight
+----------------------------------
+
+The first reduction of the centroid test divided two resistor lengths
+that the extraction gives as integers, so Tcl's integer division gave the
+two units of each parallel pair a weight of zero and R2A and R2B sat
+0.78 um apart. The lengths are now read as reals, and the test's network
+case, whose centroid is 0.8 um with a quarter weight, 1.17 um with a half
+weight and 1.63 um with equal weights, catches the slip.
+
+2.12 A planted case that moved nothing
+--------------------------------------
+
+The first planted layout case moved Q1 one place left in pnp::role of the
+PNP array. That procedure only tells where the local interconnect sheet
+is cut back, which stayed the same nine places, while the emitter pads
+and the VA riser are drawn by position, so the layout did not change and
+the test rightly found nothing. The planted case now
+swaps two devices of the input pair's upper row, which keeps every net
+and size, so that signoff's LVS passes while the pair's centroids part
+by 7.0 um.
 
 3 Records outside CI
 ====================

@@ -14,7 +14,9 @@ namespace eval centroids {
 #       GATE LENGTH ATTRIBUTES TERMINAL LENGTH ATTRIBUTES ...
 # where GATE is a resistor's body node. Unlabelled nodes end in '#'. A
 # labelled node may carry several labels through equiv lines, each under
-# its subcell's hierarchical name, and only the last part counts.
+# its subcell's hierarchical name, and only the last part counts. The last
+# number of the scale line is the length unit in 1e-8 um (500000 on the
+# kit's grid of 0.005 um).
 
 proc centroids::unquote {word} {
     if {![regexp {^"([^"]*)"$} $word -> name]} {error "garbled node name $word"}
@@ -22,7 +24,6 @@ proc centroids::unquote {word} {
 }
 
 proc centroids::read_ext {text} {
-    variable prefix
     set unit    ""
     set devices {}
     set alias   [dict create]

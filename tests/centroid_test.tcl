@@ -112,6 +112,15 @@ proc check_core {gds folder} {
         if {![dict exists $totals $model]} {lappend misses "[dict get $census $model] $model units, none expected"}
     }
 
+    # Scale, from the PNP array's drawn pitch of 6.44 um
+    set xs {}
+    foreach index [centroids::select $ext {model pnp_05v5_W3p40L3p40 tied VSS}] {
+        lappend xs [expr {[dict get [lindex [dict get $ext devices] $index] x] * [dict get $ext unit]}]
+    }
+    set pitch [expr {[llength $xs] > 1 ? ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) / 4 : 0}]
+    puts [format "  PNP pitch %.3f um" $pitch]
+    if {abs($pitch - 6.44) > 0.005} {lappend misses [format "the PNP array's pitch reads %.3f um, not 6.44" $pitch]}
+
     set measured [dict create]
     foreach {name selection expected} $groups {
         if {[catch {centroids::group $ext $selection} group]} {

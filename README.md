@@ -4,7 +4,7 @@
 
 # readyref
 
-readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is set for a flat VREF on silicon. There the res_xhigh_po body has a temperature coefficient that ngspice drops, so the project's silicon bench restores it, and the body's thermal noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage Miller error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is centred on silicon, where the res_xhigh_po body has a temperature coefficient that ngspice drops, so the project's silicon bench restores it, and the body's thermal noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -37,13 +37,14 @@ The sources are laid out as follows.
 | Sequencer flow (OpenROAD, sky130hd) | `flow/readyref_sequencer.tcl` with `flow/readyref_sequencer.sdc` |
 | Behavioural model | `model/readyref.va` (Verilog-A for OpenVAF), fitted and compared by `model/model_bench.tcl` with `model/fit.tcl` |
 | Benches | `benches/*.sp`, and `benches/silicon.tcl` with the restored resistor models of `scripts/resistor_models.tcl` |
+| Centroid and count test of the drawn core | `tests/centroid_test.tcl`, with the flat extraction of `scripts/flat_extract.tcl` (Magic) and the reduction of `scripts/centroids.tcl` |
 | Sign-off configurations | `signoff/readyref.toml` (every row, core extracted), `signoff/readyref_core.toml` (the drawn core) |
 
 ## 2 Results
 
-The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 95be8a8, 2026-12-25, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
+The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit f0e15cb, 2026-12-26, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
 
-ngspice drops the temperature coefficient of the res_xhigh_po body, so the table gives the temperature coefficient in three forms, each named for what it is. The tc rows are ngspice's own figure with the kit's models as they are. The silicon rows are the same tc deck run by the silicon bench with the body coefficient restored, once as the combined library states it (tc1 = -1.47e-3 - 5e-7 Rs) and once as the device library (libs.ref) does (tc1 = -1.47e-3, scaled with the resistor corner), in copies of the kit's models made at run time. Neither reading is settled here, so both are held to the specification's 60 ppm/C in rows of the project's own. The silicon figures are what the kit's stated coefficients predict for silicon, and R2/R1 is set for them.
+ngspice drops the temperature coefficient of the res_xhigh_po body, so the table gives the temperature coefficient in three forms, each named for what it is. The tc rows are ngspice's own figure with the kit's models as they are. The silicon rows are the same tc deck run by the silicon bench with the body coefficient restored in copies of the kit's models made at run time. The combined library states it on the body's model card (tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6, about 25 C), and the device library writes it on the body element itself (tc1 = -1.47e-3, tc2 = 2.7e-6, the same at every corner, about ngspice's 27 C because its tnom line is commented out). ngspice's own kit library applies the device library's coefficient, so at every corner the bench runs a lone unit through that library at the corner's resistor section and holds the restored unit's R(T)/R(25) to it within 3 % of the temperature term (0.39 % to 1.22 % in the run above). Neither reading is settled here, so both are held to the specification's 60 ppm/C in rows of the project's own. The silicon figures are what the kit's stated coefficients predict for silicon. R2/R1 is centred on the device library's reading, where VREF peaks between 20 C and 27 C, and the combined reading leaves a rising slope.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -54,7 +55,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 | The same, stretch | at most 30 ppm/C | 32.5 ppm/C | 33.7 ppm/C (ss_cold) | missed (stretch, gates nothing) |
 | Box-method TC of the core alone, ngspice | at most 60 ppm/C | 34.3 ppm/C | 35.1 ppm/C (ss_cold) | met (`readyref_core.toml`, three corners) |
 | Box-method TC, body coefficient restored, combined library | at most 60 ppm/C (own row) | 25.5 ppm/C | 26.1 ppm/C (ss_cold) | met, also under the stretch 30 ppm/C |
-| Box-method TC, body coefficient restored, device library | at most 60 ppm/C (own row) | 14.4 ppm/C | 14.4 ppm/C (tt) | met, also under the stretch 30 ppm/C |
+| Box-method TC, body coefficient restored, device library | at most 60 ppm/C (own row) | 14.3 ppm/C | 15.4 ppm/C (ff_hot) | met, also under the stretch 30 ppm/C |
 | DC PSRR | at least 45 dB | 77.0 dB | 60.4 dB (ss_rlow_hot) | met |
 | PSRR at 100 kHz (stretch) | at least 30 dB | 36.6 dB | 36.0 dB (ss_rlow_hot) | met |
 | Loop phase margin, 10 pF, filter in place | at least 55 deg | 79.9 deg | 76.3 deg (ff_hot) | met |
@@ -73,13 +74,22 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 | Sequencer flow: worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 8.20 ns | met (sky130hd flow) |
 | Sequencer flow: worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.172 ns | met (sky130hd flow) |
 
-The silicon rows range from 24.8 to 26.1 ppm/C (combined library) and 13.5 to 14.4 ppm/C (device library) over the four corners. The model bench's own estimate with the combined library's tc1 restored gives 19.1 to 23.5 ppm/C (21.5 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). Before R2 moved from 39.5 to 38.5 units a side, ngspice read about 21 ppm/C while the combined reading on transistors gave about 62 ppm/C, over the limit (`doc/notes.rst`, 1.32). The tc deck now lets FAST fall only once VRAW has settled, because a cold point read while VREF still followed VRAW through RF put the combined reading at ss_cold 6 ppm/C low (`doc/notes.rst`, 1.33).
+The table below gives the three forms of the box-method coefficient side by side at every corner, from the same run (core extracted).
+
+| Corner | ngspice, body coefficient dropped (ppm/C) | Combined library restored (ppm/C) | Device library restored (ppm/C) | Restored unit against ngspice's kit library (% of the temperature term) |
+|---|---|---|---|---|
+| tt | 32.5 | 25.5 | 14.3 | 0.81 |
+| ss_cold | 33.7 | 26.1 | 13.2 | 1.22 |
+| ff_hot | 31.4 | 24.8 | 15.4 | 0.39 |
+| ss_rlow_hot | 31.3 | 24.9 | 14.5 | 0.39 |
+
+Under the combined reading VREF rises from -40 C to 85 C at every corner, by 2.3 to 2.5 mV, so its 25 ppm/C is a residual slope. Under the device library's reading VREF peaks between 20 C and 27 C. Centring between the two readings would need R2 between 38 and 38.5 units a side, where ngspice's own figure rises toward 48 ppm/C (the schematic sweep of R2 in `doc/notes.rst`, 1.32, run before this correction). Before this run the bench scaled the device library's tc1 with the resistor corner and read 13.5 to 14.4 ppm/C (`doc/notes.rst`, 1.34). The model bench's own estimate with the combined library's tc1 restored gives 19.1 to 23.5 ppm/C (21.5 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). Before R2 moved from 39.5 to 38.5 units a side, ngspice read about 21 ppm/C while the combined reading on transistors gave about 62 ppm/C, over the limit (`doc/notes.rst`, 1.32). The tc deck lets FAST fall only once VRAW has settled, because a cold point read while VREF still followed VRAW through RF put the combined reading at ss_cold 6 ppm/C low (`doc/notes.rst`, 1.33).
 
 The output noise at tt from 10 Hz to 100 kHz is 79.8 uV rms with ngspice's silent res_xhigh_po bodies (output bench, `make output` on 0852e66) and 83.3 uV rms with the bodies' thermal noise restored (silicon bench in the CI run above), 1026 nV/rtHz at 1 kHz. The worst error at READY on 1.62 V comes from the ramp case at ss with low resistors, -40 C, where READY rises at 1.46 V of a 1 ms supply ramp while VREF still follows the supply, the failure that `signoff/pending` lists as ready_slow_ramp. It read 0.336 % before the change of R2. The sequencer testbench lists one known miss, a READY flop that powers up set (`signoff/pending`, ready_powerup). Crossings of the ranges outside the corners, run before the change of R2, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), drawn by `scripts/plots.tcl` from the CI run on 95be8a8, 2026-12-25. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
+VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), drawn by `scripts/plots.tcl` from the CI run on f0e15cb, 2026-12-26. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
@@ -89,7 +99,19 @@ VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from th
 
 readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 134 resistor units and eleven dummies share one orientation in five rows. R2A and R2B fill eight columns each, interleaved in column pairs mirrored about R1, and R3 and R4 + R5 share the divider's ten columns in column pairs on one centroid. R5's lower end meets the VSS tap on metal1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
 
-A few departures from ideal matching remain, and none of them is simulated apart from the extracted capacitance. Each of R2A, R2B and R3 ends in two units in parallel in the bottom row, and a parallel unit weighs a quarter of a series one, so R2A and R2B sit 0.58 um apart along the rows and R3 sits 1.2 um along the rows and 5.1 um above R4 + R5. The series links between column pairs run through the channel in met3 of unequal length (92 um in all for R2A, 122 um for R2B), each arm's riser to the channel runs beside one unit of its pair only, and R1 sits 15.8 um above the centroid of R2A and R2B. The array has no dummy rows, so the top and bottom rows sit at its edges. The VE2 ring of the PNP array meets the edge and corner Q2 units in slightly different shapes, and the end dummies of the mirror load are L 4 where the load is L 10.
+signoff's LVS leaves out every device whose pins all sit on one rail, so it does not see the dummies. The centroid test (`tests/centroid_test.tcl`, run by `make test`) extracts the core flat with its labels kept, reduces each resistor group between its named nets in series and in parallel, where a parallel unit weighs a quarter of a series one, and counts every group and every model, dummies included. The table below gives its output in the clean-clone run above, with the distance it allows beside each pair. Its two planted cases, an input pair device out of its ABBA place and an end dummy of the resistor array left out, both pass signoff's LVS and both fail the test.
+
+| Group | Units | Against | Offset along the rows, up (um) | Allowed distance (um) |
+|---|---|---|---|---|
+| Q2 | 8 | Q1 (1 unit) | 0.000, 0.000 | 0.01 |
+| R2B | 40 | R2A (40 units) | 0.576, 0.000 | 0.75 |
+| R1 | 4 | R2A and R2B | -0.720, 13.346 | 14.0 |
+| R4 + R5 | 30 | R3 (20 units) | 1.198, -5.128 | 5.5 |
+| Input pair, VB side | 16 fingers | VA side (16 fingers) | 0.000, 0.000 | 0.01 |
+| Mirror load, output side | 4 | diode side (4) | 0.000, 0.000 | 0.01 |
+| Dummies | 16 PNP, 11 resistor, 8 pair, 4 load | | | |
+
+A few departures from ideal matching remain, and none of them is simulated apart from the extracted capacitance. Each of R2A, R2B and R3 ends in two units in parallel in the bottom row, so R2A and R2B sit 0.58 um apart along the rows and R3 sits 1.2 um along the rows and 5.1 um above R4 + R5. R1's four units fill one column over a dummy, so R1 sits 13.3 um above the centroid of R2A and R2B and 0.72 um beside it. The series links between column pairs run through the channel in met3 of unequal length (92 um in all for R2A, 122 um for R2B), and each arm's riser to the channel runs beside one unit of its pair only. The array has no dummy rows, so the top and bottom rows sit at its edges. The VE2 ring of the PNP array meets the edge and corner Q2 units in slightly different shapes, and the end dummies of the mirror load are L 4 where the load is L 10.
 
 ![readyref_core layout](doc/readyref_core_layout.png)
 
@@ -105,12 +127,12 @@ The main job runs the wake-up at the typical corner, from power-down through EN 
 make wake
 ```
 
-The tests build everything from source (netlists, the sequencer model and the core's GDS), run the known-answer tests of the measurement scripts and of the restored resistor models, and run `signoff run` on both configurations:
+The tests build everything from source (netlists, the sequencer model and the core's GDS), run the known-answer tests of the measurement scripts and of the restored resistor models, run the centroid and count test of the drawn core, and run `signoff run` on both configurations:
 
 ```
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores, the whole of `.ci/run` took 922 s on commit 603e378, with every figure equal to those of the run on 95be8a8 (989 s), and 955 s on commit 0852e66 (2026-12-25), under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 1032 s on commit f0e15cb (2026-12-26), and 922 s to 989 s on the three commits before it, under the 30 minutes allowed.
 
-Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Five records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).
+Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make layout` (build/layout/readyref_core.gds), `make centroid-test` (the centroid and count test alone, with its planted cases), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Five records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

@@ -457,8 +457,8 @@ in their tnom and the check cannot tell them apart.
 
 The CI run of commit f0e15cb gave 14.33, 13.21, 15.38 and 14.47 ppm/C at
 tt, ss_cold, ff_hot and ss_rlow_hot under the device library's reading,
-against 14.4 and 13.5 to 14.4 ppm/C with the old reading (CI run of
-95be8a8). The combined reading and ngspice's own figure did not change.
+where the old reading gave 14.4 ppm/C at tt and 13.5 to 14.4 ppm/C over
+the corners (CI run of 95be8a8). The combined reading and ngspice's own figure did not change.
 
 2 Tool failures
 ===============

@@ -235,8 +235,10 @@ in ``signoff/pending``.
        the pairs 0-1, 4-5 and 8-9, so both lie on one centroid by unit
        centres. Weighting each parallel unit at a quarter, R3 sits 1.2 um
        along the rows and 5.1 um up from R4 + R5.
-     - LVS of readyref_core (``signoff/readyref_core.toml``). The gradient
-       itself is not simulated.
+     - LVS of readyref_core (``signoff/readyref_core.toml``) and the
+       centroid test in ``make test`` (CI run of commit f0e15cb), which
+       holds R3 against R4 + R5 within 5.5 um. The gradient itself is not
+       simulated.
    * - R5.6
      - With wire resistance extracted once, R5's lower end sat 0.87 mV
        above VSS, because its current ran through the guard rings.
@@ -310,8 +312,9 @@ in ``signoff/pending``.
      - The reading is constant, as the kit writes it. The silicon bench runs
        a lone unit through ngspice's own library at the corner's resistor
        section and holds the restored unit's R(T)/R(25) to it within 3 % of
-       the temperature term (0.4 % to 1.2 % measured, 12 % for the old
-       reading at the high and low corners).
+       the temperature term (0.4 % to 1.2 % in the CI run of commit
+       f0e15cb, and 12 % for the old reading at the high and low corners
+       in runs of the bench's unit decks in a scratch folder, not kept).
      - ``silicon`` bench at every corner in the CI run of commit f0e15cb
        (row tc_silicon_libsref, figure kit_unit_error_pct) and
        ``tests/silicon_test.tcl``

@@ -451,8 +451,9 @@ sections tt, hh and ll alike. The reading is now constant about 27 C, and
 the silicon bench runs that lone unit at the section of the corner's
 resistor parameter file and holds the restored unit to it. The two
 libraries' heads part the ratios by 0.81 %, 1.22 % and 0.39 % of the
-temperature term at tt, hh and ll, against 0.28 %, 12.2 % and 11.5 % for
-the old reading, so the limit is 3 %. At tt the two readings differ only
+temperature term at tt, hh and ll (CI run of commit f0e15cb). Runs of the
+bench's unit decks in a scratch folder, not kept, gave 0.28 %, 12.2 % and
+11.5 % for the old reading, so the limit is 3 %. At tt the two readings differ only
 in their tnom and the check cannot tell them apart.
 
 The CI run of commit f0e15cb gave 14.33, 13.21, 15.38 and 14.47 ppm/C at
@@ -570,7 +571,8 @@ sets and unsets only the names that it adds, and the GDS was rebuilt.
 The first reduction of the centroid test divided two resistor lengths
 that the extraction gives as integers, so Tcl's integer division gave the
 two units of each parallel pair a weight of zero and R2A and R2B sat
-0.78 um apart. The lengths are now read as reals, and the test's network
+0.78 um apart (a run of the test's first draft on the GDS of ``make
+layout``). The lengths are now read as reals, and the test's network
 case, whose centroid is 0.8 um with a quarter weight, 1.17 um with a half
 weight and 1.63 um with equal weights, catches the slip.
 

@@ -17,9 +17,9 @@ MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 
 CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 
-.PHONY: all netlists lvs-netlists sequencer layout test measure-test centroid-test wake headroom plots clean
-.PHONY: crossings pgood-trip mismatch-cold mismatch-seeds layout-png sequencer-tb flow model output model-frames
-all: netlists lvs-netlists sequencer layout
+.PHONY: all netlists lvs-netlists sequencer sequencer-cells layout test measure-test centroid-test wake headroom plots clean
+.PHONY: crossings ramp-crossings pgood-trip mismatch-cold mismatch-seeds layout-png sequencer-tb flow model output model-frames
+all: netlists lvs-netlists sequencer sequencer-cells layout
 
 # -----------------------------------------------------------------------------
 # Schematics and netlists
@@ -71,6 +71,15 @@ build/verilator/readyref_sequencer.so: rtl/readyref_sequencer.sv
 	@test -f $@ || (cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; false)
 
 # -----------------------------------------------------------------------------
+# Sequencer as standard cells for the power-up bench
+# -----------------------------------------------------------------------------
+
+sequencer-cells: build/cells/readyref_sequencer.spice
+
+build/cells/readyref_sequencer.spice: rtl/readyref_sequencer.sv scripts/sequencer_cells.tcl
+	tclsh scripts/sequencer_cells.tcl $< $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
@@ -80,6 +89,7 @@ measure-test:
 	tclsh tests/sequencer_test.tcl
 	tclsh tests/flow_test.tcl
 	tclsh tests/silicon_test.tcl
+	tclsh tests/rail_distance_test.tcl
 
 # Centroids and counts of the drawn core, dummies included, which LVS
 # leaves out
@@ -90,9 +100,10 @@ test: all measure-test centroid-test
 	signoff run -j $(JOBS) signoff/readyref_core.toml
 	signoff run -j $(JOBS) signoff/readyref.toml
 
-# The main job: the wake-up at the typical corner through the sequencer
+# The main job: the wake-up at the typical corner through the sequencer,
+# its three runs side by side
 wake: all
-	signoff sim -j 1 signoff/readyref.toml wake --corner tt
+	signoff sim -j 3 signoff/readyref.toml wake --corner tt
 
 # The sequencer's Verilator testbench and Icarus reset test
 sequencer-tb:
@@ -123,6 +134,13 @@ headroom: all
 crossings: all
 	signoff sim -j $(JOBS) --samples 0 --out build/crossings benches/crossings.toml \
 	    dc loop psrr ramp idd pgood wake --corner $(CROSSINGS)
+
+# READY on a 1 ms supply ramp at slow and fast crossings, cold and hot
+RAMP_CROSSINGS := ss_rlow_cold,ff_rhigh_cold,ss_hot_low,ff_hot_low
+
+ramp-crossings: all
+	signoff sim -j $(JOBS) --out build/ramp-crossings benches/crossings.toml \
+	    wake_ramp --corner $(RAMP_CROSSINGS)
 
 pgood-trip: all
 	signoff sim -j $(JOBS) --out build/pgood-trip benches/crossings.toml pgood --corner ss_rlow_hot

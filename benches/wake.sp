@@ -1,4 +1,4 @@
-readyref wake: EN to READY through the sequencer, and EN tied high on a supply ramp
+readyref wake: EN to READY through the sequencer, at two phases of the clock
 * =============================================================================
 * wake.sp  wake-up time and VREF error at READY
 * =============================================================================
@@ -8,51 +8,81 @@ readyref wake: EN to READY through the sequencer, and EN tied high on a supply r
 .param vdd=1.8
 
 * -----------------------------------------------------------------------------
-* Supply ramp with EN tied high, then a wake from power-down
+* Two wakes from power-down
 * -----------------------------------------------------------------------------
-* One macro, because two co-simulated sequencers in one run share the
-* Verilator model's state and crash ngspice. EN follows the supply through
-* the 1 ms ramp, so PGOOD alone holds the sequencer in reset until VO can be
-* regulated. EN then falls at 1.06 ms and rises again at 1.1203 ms, away from
-* a clock edge, and the final VREF is read 80 us later.
-vsup    supply  0      pwl(0 0 1m {vdd})
+* The supply rises in 5 us with EN low. EN then rises at 20.2 us, falls at
+* 100.2 us and rises again at 120.7 us, so the two wakes see PGOOD at phases
+* of CLK half a period apart, and the worse of each figure is printed. VREF's
+* final value is read 70 to 80 us after each rise, where the old filter
+* settling (35 us) has died out. One macro only, because two co-simulated
+* sequencers in one run share the Verilator model's state.
+vsup    supply  0      pwl(0 0 5u {vdd})
 rsup    supply  vdd    1
 vclk    clk_s   0      pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk    clk_s   clk    1k
-ven     en_s    0      pwl(0 0 1m {vdd} 1.06m {vdd} 1.0601m 0 1.1203m 0 1.12031m {vdd})
+ven     en_s    0      pwl(0 0 20.2u 0 20.21u {vdd} 100.2u {vdd} 100.21u 0 120.7u 0 120.71u {vdd})
 ren     en_s    en     1k
 xdut    vdd 0 en clk vref ready readyref
 cload   vref    0      10p
 vload   vload   0      {vdd}
 xrdload ready 0 0 vload vload ready_buffered sky130_fd_sc_hd__buf_1
 
-.save v(en) v(ready) v(vref) v(xdut.kick) v(xdut.fast)
+.save v(vdd) v(en) v(ready) v(vref) v(xdut.pgood) v(xdut.kick) v(xdut.fast) v(xdut.xanalog.vo)
 
 .control
-tran 0.5u 1.2m
+tran 0.1u 200.7u
+meas tran vdd_level avg v(vdd) from=15u to=20u
+let half = vdd_level / 2
 
-* supply ramp with EN tied high
-meas tran t_ready_ramp when v(ready)=0.9 rise=1
-meas tran vref_at_ready_ramp find v(vref) when v(ready)=0.9 rise=1
-meas tran vref_final_ramp avg v(vref) from=1.05m to=1.06m
-let ramp_ready_us = 1e6 * t_ready_ramp
-let ramp_error_pct = 100 * abs(vref_at_ready_ramp - vref_final_ramp) / vref_final_ramp
-echo "ramp_ready_us = $&ramp_ready_us"
-echo "vref_error_pct = $&ramp_error_pct"
-echo "vref_v = $&vref_final_ramp"
+* first wake
+meas tran t_en_a     when v(en)=$&half rise=1
+meas tran t_pgood_a  when v(xdut.pgood)=$&half rise=1 td=20u
+meas tran t_ready_a  when v(ready)=$&half rise=1 td=20u
+meas tran vref_ready_a find v(vref) when v(ready)=$&half rise=1 td=20u
+meas tran vref_final_a avg v(vref) from=90.2u to=100.2u
+meas tran vo_peak_a  max v(xdut.xanalog.vo) from=20.2u to=100.2u
 
-* wake from power-down
-meas tran t_en     when v(en)=0.9 rise=1 td=1.1m
-meas tran t_ready  when v(ready)=0.9 rise=1 td=1.1m
-meas tran vref_at_ready find v(vref) when v(ready)=0.9 rise=1 td=1.1m
-meas tran vref_final avg v(vref) from=1.19m to=1.2m
-let t_ready_us = 1e6 * (t_ready - t_en)
-let vref_error_pct = 100 * abs(vref_at_ready - vref_final) / vref_final
+* second wake, half a clock later against CLK
+meas tran t_en_b     when v(en)=$&half rise=2
+meas tran t_pgood_b  when v(xdut.pgood)=$&half rise=1 td=120.7u
+meas tran t_ready_b  when v(ready)=$&half rise=1 td=120.7u
+meas tran vref_ready_b find v(vref) when v(ready)=$&half rise=1 td=120.7u
+meas tran vref_final_b avg v(vref) from=190.7u to=200.7u
+meas tran vo_peak_b  max v(xdut.xanalog.vo) from=120.7u to=200.7u
+
+let ready_a = 1e6 * (t_ready_a - t_en_a)
+let ready_b = 1e6 * (t_ready_b - t_en_b)
+let pgood_a = 1e6 * (t_pgood_a - t_en_a)
+let pgood_b = 1e6 * (t_pgood_b - t_en_b)
+let error_a = 100 * abs(vref_ready_a - vref_final_a) / vref_final_a
+let error_b = 100 * abs(vref_ready_b - vref_final_b) / vref_final_b
+
+* the worse of the two wakes
+let t_ready_us = ready_a
+let t_pgood_us = pgood_a
+let vref_error_pct = error_a
+let vo_peak_v = vo_peak_a
+if ready_b > ready_a
+  let t_ready_us = ready_b
+end
+if pgood_b > pgood_a
+  let t_pgood_us = pgood_b
+end
+if error_b > error_a
+  let vref_error_pct = error_b
+end
+if vo_peak_b > vo_peak_a
+  let vo_peak_v = vo_peak_b
+end
+let vref_v = vref_final_b
 echo "t_ready_us = $&t_ready_us"
+echo "t_pgood_us = $&t_pgood_us"
 echo "vref_error_pct = $&vref_error_pct"
-echo "vref_v = $&vref_final"
+echo "vo_peak_v = $&vo_peak_v"
+echo "vref_v = $&vref_v"
+echo "phases: EN to READY $&ready_a and $&ready_b us, error $&error_a and $&error_b %"
 
 * waveform for the datasheet (make plots)
-wrdata wake.txt v(en) v(xdut.kick) v(xdut.fast) v(ready) v(vref)
+wrdata wake.txt v(en) v(xdut.kick) v(xdut.fast) v(ready) v(vref) v(xdut.pgood) v(xdut.xanalog.vo)
 .endc
 .end

@@ -37,8 +37,9 @@ set_load 0.020 [all_outputs]
 # Asynchronous inputs
 # -----------------------------------------------------------------------------
 # EN comes from the host and PGOOD from the supply monitor, neither of them
-# timed to CLK. Both reach asynchronous clears and PGOOD is sampled by the
-# synchroniser, so there is no setup or hold relation to check at a register.
+# timed to CLK. Both reach only asynchronous clears, whose release the
+# synchroniser retimes, so there is no setup or hold relation to check at a
+# register.
 # The 10 ns bound keeps their routes short, so a clear reaches every flop
 # within a small part of the period. It stops at the registers, because a
 # bound to an output port would still subtract the output delay.

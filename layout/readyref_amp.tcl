@@ -376,7 +376,7 @@ namespace eval amp {
     }
     dict for {net y} $ends { dict lappend span $net $y }
 
-    set bottom_pins {VDD VSS VBN EN ENB OUT DRIVE}
+    set bottom_pins {VDD VSS VBN EN ENB OUT DRIVE MIRROR}
     set top_pins    {INP INN VSS}
     set yinput [expr {min([tcl::mathfunc::min {*}[dict get $span INP]], \
                           [tcl::mathfunc::min {*}[dict get $span INN]]) - 0.5}]
@@ -391,13 +391,6 @@ namespace eval amp {
         if {$net in {INP INN}}    { set ylo $yinput }
         vline m2 $xline $ylo $yhi $width
     }
-
-    # The mirror gate carries a label but no port, so that an extraction
-    # can tell the mirror's two sides apart.
-    set x [lindex [dict get $line MIRROR] 0]
-    set y [tcl::mathfunc::min {*}[dict get $span MIRROR]]
-    box [f [expr {$x - 0.2}]] [f [expr {$y - 0.2}]] [f [expr {$x + 0.2}]] [f [expr {$y + 0.2}]]
-    label MIRROR c metal2
 
     proc pin {net edge} {
         variable line

@@ -26,8 +26,8 @@ namespace eval core {
     variable rename {readyref_amp {INP VA INN VB OUT VO}}
 
     # Ports in schematic order; VFB and VRAW leave on the left edge
-    variable ports {VDD VSS VBN EN ENB VO VFB VRAW DRIVE}
-    variable edge_ports {VDD VSS VBN EN ENB VO DRIVE}
+    variable ports {VDD VSS VBN EN ENB VO VFB VRAW DRIVE MIRROR}
+    variable edge_ports {VDD VSS VBN EN ENB VO DRIVE MIRROR}
 }
 
 # -----------------------------------------------------------------------------

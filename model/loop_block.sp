@@ -25,8 +25,8 @@ rkick   kick_s  kick   1k
 * -----------------------------------------------------------------------------
 * The filter's input draws no DC current, so VRAW carries only its wire.
 xbias   vdd 0 en enb vbn vbp                    readyref_bias
-xstart  vdd 0 en enb kick vbn vbp vo pgood drive readyref_start
-xcore   vdd 0 vbn en enb vo vo vraw drive       readyref_core
+xstart  vdd 0 en enb kick vbn vbp vo pgood drive mirror readyref_start
+xcore   vdd 0 vbn en enb vo vo vraw drive mirror readyref_core
 cvraw   vraw    0      10f
 
 .save i(vsup) v(vo) v(xcore.va) v(xcore.vb)

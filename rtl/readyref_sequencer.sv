@@ -4,8 +4,8 @@
 
 module readyref_sequencer #(
   parameter int KICK_COUNT  = 3,
-  parameter int FAST_COUNT  = 10,
-  parameter int READY_COUNT = 11
+  parameter int FAST_COUNT  = 9,
+  parameter int READY_COUNT = 10
 ) (
   input  logic CLK,
   input  logic EN,
@@ -23,7 +23,7 @@ module readyref_sequencer #(
   localparam logic [WIDTH-1:0] COUNT_END  = WIDTH'(READY_COUNT);
 
   logic             raw_reset_n;
-  logic [1:0]       pgood_sync;
+  logic             reset_sync;
   logic             reset_n;
   logic [WIDTH-1:0] count;
   logic             kick_done;
@@ -31,20 +31,19 @@ module readyref_sequencer #(
   logic             ready_reg;
 
   // Reset synchroniser
-  // Until READY first rises, a low PGOOD clears every flop at once. Once
-  // READY is high PGOOD is only sampled, and reset needs two low samples
-  // in a row, so a runt shorter than a clock never clears READY. A READY
-  // flop that powers up set holds this reset off too, and is cleared only
-  // through the synchroniser.
-  assign raw_reset_n = EN & (PGOOD | ready_reg);
+  // A low EN or PGOOD clears every flop at once, with no clock, and the
+  // release waits for two edges. PGOOD is low from power-up, so a flop that
+  // powers up set is cleared before the clock runs. Any low PGOOD, however
+  // short, drops READY and restarts the count.
+  assign raw_reset_n = EN & PGOOD;
 
   always_ff @(posedge CLK or negedge raw_reset_n)
     if (!raw_reset_n) begin
-      pgood_sync <= 2'b00;
+      reset_sync <= 1'b0;
       reset_n    <= 1'b0;
     end else begin
-      pgood_sync <= {pgood_sync[0], PGOOD};
-      reset_n    <= |pgood_sync;
+      reset_sync <= 1'b1;
+      reset_n    <= reset_sync;
     end
 
   // Wake-up counter

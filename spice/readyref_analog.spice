@@ -28,8 +28,8 @@ xbuffast FAST  VSS VSS VDD VDD FASTI  sky130_fd_sc_hd__buf_2
 * Blocks
 * -----------------------------------------------------------------------------
 xbias    VDD VSS ENI ENB VBN VBP                       readyref_bias
-xstart   VDD VSS ENI ENB KICKI VBN VBP VO PGOOD DRIVE  readyref_start
-xcore    VDD VSS VBN ENI ENB VO VFB VRAW DRIVE         readyref_core
+xstart   VDD VSS ENI ENB KICKI VBN VBP VO PGOOD DRIVE MIRROR readyref_start
+xcore    VDD VSS VBN ENI ENB VO VFB VRAW DRIVE MIRROR  readyref_core
 xfilter  VDD VSS ENB FASTI VRAW VREF                   readyref_filter
 
 * -----------------------------------------------------------------------------

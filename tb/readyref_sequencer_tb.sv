@@ -12,13 +12,14 @@ module readyref_sequencer_tb;
   // The DUT keeps its default counts, as in d_cosim, so they are typed here.
   // Edges are counted from the later rise of EN and PGOOD. The synchroniser
   // releases the counter on the second edge, and each output changes one
-  // edge after its compare, so KICK falls on edge 5, FAST on edge 12 and
-  // READY rises on edge 13. The start-up delays are those of doc/notes.rst
-  // at tt (1.20) and at the slowest crossing (1.28).
+  // edge after its compare, so KICK falls on edge 5, FAST on edge 11 and
+  // READY rises on edge 12. The start-up delays are those of doc/notes.rst
+  // at tt (1.20) and at the slowest crossing before the load preset of
+  // 1.35 (1.28), kept as the slow case.
 
   localparam int  KICK_COUNT  = 3;
-  localparam int  FAST_COUNT  = 10;
-  localparam int  READY_COUNT = 11;
+  localparam int  FAST_COUNT  = 9;
+  localparam int  READY_COUNT = 10;
   localparam int  SYNC_EDGES  = 2;
   localparam int  KICK_EDGE   = SYNC_EDGES + KICK_COUNT;
   localparam int  FAST_EDGE   = SYNC_EDGES + FAST_COUNT;
@@ -76,7 +77,9 @@ module readyref_sequencer_tb;
   // Reporting
   // ---------------------------------------------------------------------------
   // Failure lines carry no equals sign, because signoff reads every
-  // "name = value" line of the output as a figure.
+  // "name = value" line of the output as a figure. A MISS line would name an
+  // open item of signoff/pending and count in known_misses, never in
+  // failures.
 
   int    failures     = 0;
   int    known_misses = 0;
@@ -97,29 +100,25 @@ module readyref_sequencer_tb;
   // Edges are counted while EN and PGOOD are both high. Every stimulus below
   // lands between clock edges, so no count depends on event order.
 
-  logic       both_high;
-  int         edges         = 0;
-  real        edge_ns       = -1.0;
-  logic [2:0] pgood_history = 3'b000;
-  real        ready_rise_ns = -1.0;
-  int         ready_rises   = 0;
-  real        worst_error   = 0.0;
-  real        longest_wake  = 0.0;
+  logic both_high;
+  int   edges         = 0;
+  real  edge_ns       = -1.0;
+  real  ready_rise_ns = -1.0;
+  int   ready_rises   = 0;
+  real  worst_error   = 0.0;
+  real  longest_wake  = 0.0;
 
   assign both_high = EN && PGOOD;
 
   always @(posedge both_high) edges = 0;
 
-  // Two low PGOOD samples in a row must clear READY on the next edge
+  // Every edge with PGOOD low leaves the sequence at its start
   always @(posedge CLK) begin
-    logic ready_before;
-    edge_ns       = $realtime;
-    pgood_history = {pgood_history[1:0], PGOOD};
+    edge_ns = $realtime;
     if (both_high) edges++;
-    ready_before  = READY;
     #1ps;
-    if (ready_before && EN && pgood_history[2:1] == 2'b00 && READY)
-      fail("READY still high after two low PGOOD samples in a row");
+    if (EN && !PGOOD && !(KICK && FAST && !READY))
+      fail($sformatf("KICK %b FAST %b READY %b after an edge with PGOOD low", KICK, FAST, READY));
   end
 
   // ---------------------------------------------------------------------------
@@ -170,23 +169,21 @@ module readyref_sequencer_tb;
                      VREF, 100.0 * error, VREF_FINAL));
   end
 
-  // READY falls at once with EN, else only after two low PGOOD samples
-  always @(negedge READY) begin
-    if (EN) begin
-      if ($realtime != edge_ns)
-        fail("READY fell off a clock edge with EN high");
-      else if (pgood_history[2:1] != 2'b00)
-        fail($sformatf("READY fell after PGOOD samples %b, not two low in a row",
-                       pgood_history[2:1]));
-    end
+  // READY falls only with EN or PGOOD, and never stays high without both
+  always @(negedge READY) if (EN && PGOOD) fail("READY fell with EN and PGOOD high");
+
+  always @(READY or EN or PGOOD) begin
+    #1ps;
+    if (READY && !both_high)
+      fail($sformatf("READY high with EN %b PGOOD %b", EN, PGOOD));
   end
 
-  // Before READY a low PGOOD restarts the sequence at once
+  // A low PGOOD restarts the sequence at once, before READY and after it
   always @(negedge PGOOD) begin
-    if (EN && !READY) begin
+    if (EN) begin
       #1ps;
-      if (EN && !READY && !(KICK && FAST))
-        fail($sformatf("KICK %b FAST %b 1 ps after PGOOD fell before READY", KICK, FAST));
+      if (EN && !PGOOD && !(KICK && FAST && !READY))
+        fail($sformatf("KICK %b FAST %b READY %b 1 ps after PGOOD fell", KICK, FAST, READY));
     end
   end
 
@@ -210,6 +207,15 @@ module readyref_sequencer_tb;
   task automatic dip_supply(real volts, real width_ns);
     VDD = volts;
     #(width_ns);
+    VDD = VDD_NOMINAL;
+  endtask
+
+  // A dip that takes PGOOD low, checked 1 ps in
+  task automatic pgood_drop(real volts, real width_ns);
+    VDD = volts;
+    #1ps;
+    expect_outputs(1'b1, 1'b1, 1'b0, $sformatf("1 ps into a %0.0f ns PGOOD drop", width_ns));
+    #(width_ns - 0.001);
     VDD = VDD_NOMINAL;
   endtask
 
@@ -269,19 +275,6 @@ module readyref_sequencer_tb;
     expect_wake(en_rise_ns, 1'b1);
   endtask
 
-  // A drop of PGOOD that covers two edges clears READY on the third
-  task automatic expect_two_sample_clear();
-    @(posedge CLK);
-    #1ps;
-    expect_outputs(1'b0, 1'b0, 1'b1, "after the first low PGOOD sample");
-    @(posedge CLK);
-    #1ps;
-    expect_outputs(1'b0, 1'b0, 1'b1, "after the second low PGOOD sample");
-    @(posedge CLK);
-    #1ps;
-    expect_outputs(1'b1, 1'b1, 1'b0, "one edge after two low PGOOD samples");
-  endtask
-
   // ---------------------------------------------------------------------------
   // Fixed-seed random numbers
   // ---------------------------------------------------------------------------
@@ -296,13 +289,12 @@ module readyref_sequencer_tb;
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Known miss: a READY flop that powers up set
+  // Power-up with the flops set and the clock stopped
   // ---------------------------------------------------------------------------
-  // The open item ready_powerup of signoff/pending. It is printed as a MISS
-  // line and counted in known_misses, never in failures. Verilator starts
-  // every flop at zero, so the power-up state is written at time zero.
-  // PGOOD starts high for 1 ps, because a reset that is low from time zero
-  // makes no edge and would leave even a correct design uncleared.
+  // Every flop starts at zero in this simulator, so the power-up state is
+  // written at time zero. PGOOD starts high for 1 ps, because a reset that
+  // is low from time zero makes no edge and would leave even a correct
+  // design uncleared. The count keeps its zero.
 
   logic powerup_clk   = 1'b0;
   logic powerup_pgood = 1'b1;
@@ -319,28 +311,33 @@ module readyref_sequencer_tb;
     .READY (powerup_ready)
   );
 
+  function automatic void expect_powerup(string when);
+    if (powerup_ready || !powerup_kick || !powerup_fast)
+      fail_in("ready_powerup", $sformatf("KICK %b FAST %b READY %b with PGOOD low %s, expected 1 1 0",
+                                         powerup_kick, powerup_fast, powerup_ready, when));
+  endfunction
+
   initial begin
-    powerup.pgood_sync = 2'b11;
+    powerup.reset_sync = 1'b1;
     powerup.reset_n    = 1'b1;
+    powerup.kick_done  = 1'b1;
+    powerup.fast_done  = 1'b1;
     powerup.ready_reg  = 1'b1;
     #1ps;
     powerup_pgood = 1'b0;
 
     // Clock stopped
+    #1ps;
+    expect_powerup("1 ps after it fell, clock stopped");
     #10000.0;
-    if (powerup_ready) begin
-      known_misses++;
-      $display("MISS ready_powerup at %0.3f us: READY powered up set and stays high with PGOOD low and the clock stopped",
-               $realtime / 1000.0);
-    end
+    expect_powerup("10 us after it fell, clock stopped");
 
     // Clock running
     repeat (3) begin
       #(PERIOD_NS / 2.0) powerup_clk = 1'b1;
       #(PERIOD_NS / 2.0) powerup_clk = 1'b0;
     end
-    if (powerup_ready)
-      fail_in("ready_powerup", "READY powered up set is still high three clocks after the clock started");
+    expect_powerup("three clocks after the clock started");
   end
 
   // ---------------------------------------------------------------------------
@@ -357,7 +354,7 @@ module readyref_sequencer_tb;
   real early_dips[3][2]     = '{'{200.0, 300.0}, '{700.0, 600.0}, '{300.0, 4000.0}};
   real runts[5][2]          = '{'{200.0, 300.0}, '{700.0, 600.0}, '{990.0, 20.0},
                                 '{25.0, 950.0}, '{500.0, 999.0}};
-  real two_sample_starts[3] = '{100.0, 500.0, 900.0};
+  real fall_starts[3]       = '{100.0, 500.0, 900.0};
 
   initial begin
     real en_rise_ns;
@@ -474,50 +471,37 @@ module readyref_sequencer_tb;
       end
     end
 
-    // One-sample PGOOD runts after READY
+    // PGOOD runts after READY, each dropping READY at once
     case_name = "pgood_runt";
     wake(75.0);
     foreach (runts[runt]) begin
       if (!READY) wake(75.0);
       after_edge(runts[runt][0]);
-      dip_supply(VDD_DIP, runts[runt][1]);
-      repeat (4) @(posedge CLK);
-      #1ps;
-      expect_outputs(1'b0, 1'b0, 1'b1, $sformatf("four edges after a %0.0f ns PGOOD runt", runts[runt][1]));
+      pgood_drop(VDD_DIP, runts[runt][1]);
+      expect_wake(0.0, 1'b0);
     end
     if (!READY) wake(75.0);
     after_edge(700.0);
-    dip_supply(VDD_DIP, 600.0);
+    pgood_drop(VDD_DIP, 600.0);
     after_edge(700.0);
-    dip_supply(VDD_DIP, 600.0);
-    repeat (4) @(posedge CLK);
-    #1ps;
-    expect_outputs(1'b0, 1'b0, 1'b1, "after two runts one high sample apart");
+    pgood_drop(VDD_DIP, 600.0);
+    expect_wake(0.0, 1'b0);
 
-    // Two low samples after READY, a long fall and a lost supply
+    // Longer falls after READY, and a lost supply
     case_name = "pgood_fall";
-    foreach (two_sample_starts[start]) begin
+    foreach (fall_starts[start]) begin
       if (!READY) wake(75.0);
-      after_edge(two_sample_starts[start]);
-      fork
-        dip_supply(VDD_DIP, 2300.0 - two_sample_starts[start]);
-        expect_two_sample_clear();
-      join
+      after_edge(fall_starts[start]);
+      pgood_drop(VDD_DIP, 2300.0 - fall_starts[start]);
       expect_wake(0.0, 1'b0);
     end
     if (!READY) wake(75.0);
     after_edge(400.0);
-    fork
-      dip_supply(VDD_DIP, 10000.0);
-      expect_two_sample_clear();
-    join
+    pgood_drop(VDD_DIP, 10000.0);
     expect_wake(0.0, 1'b0);
     if (!READY) wake(75.0);
     after_edge(400.0);
-    fork
-      dip_supply(0.0, 20000.0);
-      expect_two_sample_clear();
-    join
+    pgood_drop(0.0, 20000.0);
     expect_wake(0.0, 1'b0);
 
     // Random EN steps and supply dips

@@ -29,9 +29,23 @@ proc expect_refusal {name log figures words} {
 # A run script that must fail and say why
 proc expect_run_failure {name script arguments words} {
     global root
-    set status [catch {exec tclsh $root/tb/$script {*}$arguments 2>@1} output]
+    set status [catch {exec tclsh $root/$script {*}$arguments 2>@1} output]
     set ok [expr {$status != 0 && [string match -nocase "*$words*" $output]}]
     report $name $ok "expected a failure saying '$words', got exit $status: $output"
+}
+
+# A subcircuit line of the synthesised cells
+proc expect_cell_line {name path pattern} {
+    set status [catch {read_case_file $path} text]
+    set ok [expr {$status == 0 && [regexp -line -- $pattern $text]}]
+    report $name $ok "expected a line matching '$pattern' in $path"
+}
+
+proc read_case_file {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
 }
 
 # -----------------------------------------------------------------------------
@@ -39,7 +53,7 @@ proc expect_run_failure {name script arguments words} {
 # -----------------------------------------------------------------------------
 
 expect_figure  seq_pass          $cases/sequencer_pass.log           failures       0
-expect_figure  seq_known_misses  $cases/sequencer_pass.log           known_misses   1
+expect_figure  seq_known_misses  $cases/sequencer_pass.log           known_misses   0
 expect_figure  seq_failures      $cases/sequencer_failures.log       failures       3
 expect_figure  reset_pass        $cases/sequencer_reset_pass.log     reset_unknowns 0
 expect_figure  reset_unknowns    $cases/sequencer_reset_unknowns.log reset_unknowns 6
@@ -56,9 +70,31 @@ expect_refusal seq_no_log        $cases/no_such_file.log             {failures} 
 # The broken source stops both builds within a second.
 
 set scratch $root/build/tests/sequencer
-expect_run_failure seq_no_rtl     sequencer.tcl [list $cases/no_such_file.sv]                   "cannot read"
-expect_run_failure seq_broken     sequencer.tcl [list $cases/sequencer_broken.sv $scratch/seq] "build failed"
-expect_run_failure reset_broken   reset.tcl     [list $cases/sequencer_broken.sv $scratch/reset] "build failed"
-expect_run_failure seq_arguments  sequencer.tcl {one two three}                                 "usage"
+expect_run_failure seq_no_rtl     tb/sequencer.tcl [list $cases/no_such_file.sv]                   "cannot read"
+expect_run_failure seq_broken     tb/sequencer.tcl [list $cases/sequencer_broken.sv $scratch/seq] "build failed"
+expect_run_failure reset_broken   tb/reset.tcl     [list $cases/sequencer_broken.sv $scratch/reset] "build failed"
+expect_run_failure seq_arguments  tb/sequencer.tcl {one two three}                                 "usage"
+
+# -----------------------------------------------------------------------------
+# Synthesised cells
+# -----------------------------------------------------------------------------
+# The power-up bench forces the flop xready, so a READY that leaves through a
+# gate must stop the script.
+
+set cells_script scripts/sequencer_cells.tcl
+set cells_out    $scratch/cells/readyref_sequencer.spice
+expect_run_failure cells_no_rtl     $cells_script [list $cases/no_such_file.sv $cells_out]        "cannot read"
+expect_run_failure cells_broken     $cells_script [list $cases/sequencer_broken.sv $cells_out]    "Yosys failed"
+expect_run_failure cells_ready_gate $cells_script [list $cases/sequencer_ready_gated.sv $cells_out] "no flop drives READY"
+expect_run_failure cells_arguments  $cells_script {one}                                          "usage"
+
+if {[catch {exec tclsh $root/$cells_script $root/rtl/readyref_sequencer.sv $cells_out 2>@1} output]} {
+    report cells_rtl 0 "the script failed on the RTL: $output"
+} else {
+    report cells_rtl 1 ""
+    expect_cell_line cells_ports $cells_out {^\.subckt readyref_sequencer VDD VSS CLK EN PGOOD KICK FAST READY$}
+    expect_cell_line cells_ready $cells_out {^xready\s+CLK \S+ reset_n VSS VSS VDD VDD READY sky130_fd_sc_hd__dfrtp_1$}
+    expect_cell_line cells_reset $cells_out {^xreset_n\s+CLK reset_sync raw_reset_n VSS VSS VDD VDD reset_n sky130_fd_sc_hd__dfrtp_1$}
+}
 
 finish

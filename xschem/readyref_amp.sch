@@ -17,6 +17,7 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=INP}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=INN}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=OUT}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=DRIVE}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=MIRROR}
 T {input pair} 0 -180 0 0 0.3 0.3 {}
 T {Four 60/3 fingers a side, 720 um2, weak inversion.
 About 0.29 mV sigma from the pair alone.} 0 -150 0 0 0.2 0.2 {}

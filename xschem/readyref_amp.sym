@@ -21,6 +21,7 @@ L 4 -80 -20 -60 -20 {}
 L 4 -80 20 -60 20 {}
 L 4 -80 40 -60 40 {}
 L 4 -80 60 -60 60 {}
+L 4 20 60 100 60 {}
 L 4 0 -80 0 -46 {}
 L 4 0 46 0 80 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
@@ -32,6 +33,7 @@ B 5 -82.5 17.5 -77.5 22.5 {name=INP dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=INN dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=DRIVE dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=MIRROR dir=inout}
 T {VDD} 4 -76 0 0 0.15 0.15 {}
 T {VSS} 4 62 0 0 0.15 0.15 {}
 T {VBN} -56 -66 0 0 0.15 0.15 {}
@@ -43,5 +45,6 @@ T {INP} -100 6 0 0 0.15 0.15 {}
 T {INN} -100 26 0 0 0.15 0.15 {}
 T {OUT} 84 -16 0 0 0.15 0.15 {}
 T {DRIVE} 60 24 0 0 0.15 0.15 {}
+T {MIRROR} 56 44 0 0 0.15 0.15 {}
 T {@symname} -40 90 0 0 0.2 0.2 {}
 T {@name} -40 -100 0 0 0.2 0.2 {}

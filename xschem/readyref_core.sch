@@ -17,6 +17,7 @@ C {opin.sym} -400 -500 0 0 {name=p6 lab=VO}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=VFB}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=VRAW}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=DRIVE}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=MIRROR}
 T {VO is the amplifier output and VFB the top of the resistors.
 The level above joins them. The loop bench opens them for injection.} -400 -410 0 0 0.2 0.2 {}
 T {error amplifier} 0 -660 0 0 0.3 0.3 {}
@@ -31,6 +32,7 @@ C {lab_pin.sym} -80 -480 0 0 {name=l6 lab=VA}
 C {lab_pin.sym} -80 -460 0 0 {name=l7 lab=VB}
 C {lab_pin.sym} 100 -500 0 1 {name=l8 lab=VO}
 C {lab_pin.sym} 100 -460 0 1 {name=l9 lab=DRIVE}
+C {lab_pin.sym} 100 -440 0 1 {name=l63 lab=MIRROR}
 T {PNP pair} 0 -180 0 0 0.3 0.3 {}
 T {pnp_05v5 W3p40L3p40 units, each its own instance, because
 copies made with m share one mismatch draw.} 0 -150 0 0 0.2 0.2 {}

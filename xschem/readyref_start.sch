@@ -326,13 +326,29 @@ C {lab_pin.sym} 1280 840 0 0 {name=l86 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1320 870 0 1 {name=l87 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1320 840 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {T preset high in power-down} 1340 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 840 0 0 {name=MTP
+W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 810 0 1 {name=l441 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1540 840 0 0 {name=l442 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1580 870 0 1 {name=l443 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 840 0 1 {name=l444 sig_type=std_logic lab=VSS}
+T {T released once VO nears VDD} 1600 880 0 0 0.2 0.2 {}
 T {Amplifier start-up} -40 1020 0 0 0.4 0.4 {}
 T {While VO is below the release level, T is high and DRIVE, the gate of the
-amplifier's output device, is pulled down by about IB, plus IB more while
+amplifier's output device, is pulled down by 4 IB, plus 2 IB more while
 KICK is high. The Miller capacitor then sets the rise of VO near 1 V/us, and
 the amplifier takes over from a gate already near its operating point.
 An injection into VO instead pushed DRIVE above VDD through the Miller
-capacitor and the two fought at ss_cold for 7 us.} -40 1060 0 0 0.2 0.2 {}
+capacitor and the two fought at ss_cold for 7 us. The switches sit below
+the bias units, so that ND1 and ND2 rest at VSS in power-down.} -40 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=MDT
 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -343,9 +359,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 1210 0 1 {name=l401 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 20 1210 0 1 {name=l401 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} -20 1240 0 0 {name=l402 sig_type=std_logic lab=T}
-C {lab_pin.sym} 20 1270 0 1 {name=l403 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 20 1270 0 1 {name=l403 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1240 0 1 {name=l404 sig_type=std_logic lab=VSS}
 T {on while VO is low} 40 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1240 0 0 {name=MDB1
@@ -358,9 +374,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 280 1210 0 1 {name=l405 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 280 1210 0 1 {name=l405 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 240 1240 0 0 {name=l406 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 280 1270 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 1270 0 1 {name=l407 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 280 1240 0 1 {name=l408 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1240 0 0 {name=MDB2
 W=4 L=2 nf=1 mult=1
@@ -372,11 +388,39 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 540 1210 0 1 {name=l409 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 540 1210 0 1 {name=l409 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 500 1240 0 0 {name=l410 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 540 1270 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1270 0 1 {name=l411 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 540 1240 0 1 {name=l412 sig_type=std_logic lab=VSS}
-T {two bias units, IB} 300 1280 0 0 0.2 0.2 {}
+T {with MDB5 and MDB6, four bias units, 4 IB} 300 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1240 0 0 {name=MDB5
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2100 1210 0 1 {name=l437 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2060 1240 0 0 {name=l438 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2100 1270 0 1 {name=l439 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2100 1240 0 1 {name=l440 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1240 0 0 {name=MDB6
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2360 1210 0 1 {name=l445 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2320 1240 0 0 {name=l446 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2360 1270 0 1 {name=l447 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2360 1240 0 1 {name=l448 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1240 0 0 {name=MDK
 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -387,9 +431,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 800 1210 0 1 {name=l413 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 800 1210 0 1 {name=l413 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 760 1240 0 0 {name=l414 sig_type=std_logic lab=KICK}
-C {lab_pin.sym} 800 1270 0 1 {name=l415 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 800 1270 0 1 {name=l415 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 800 1240 0 1 {name=l416 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=MDB3
 W=4 L=2 nf=1 mult=1
@@ -401,9 +445,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1060 1210 0 1 {name=l417 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 1060 1210 0 1 {name=l417 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 1020 1240 0 0 {name=l418 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1060 1270 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1270 0 1 {name=l419 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 1060 1240 0 1 {name=l420 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1240 0 0 {name=MDB4
 W=4 L=2 nf=1 mult=1
@@ -415,14 +459,29 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1320 1210 0 1 {name=l421 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 1320 1210 0 1 {name=l421 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 1280 1240 0 0 {name=l422 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1320 1270 0 1 {name=l423 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1270 0 1 {name=l423 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 1320 1240 0 1 {name=l424 sig_type=std_logic lab=VSS}
 T {KICK adds two more units} 820 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1240 0 0 {name=MND2
+W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 1210 0 1 {name=l425 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 1540 1240 0 0 {name=l426 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1580 1270 0 1 {name=l427 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1240 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {ND2 to VSS in power-down} 1600 1280 0 0 0.2 0.2 {}
 T {VO headroom sense} -40 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=ME
-W=24 L=1 nf=1 mult=1
+W=48 L=0.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -435,9 +494,12 @@ C {lab_pin.sym} 20 1370 0 1 {name=l129 sig_type=std_logic lab=VO}
 C {lab_pin.sym} -20 1400 0 0 {name=l130 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1430 0 1 {name=l131 sig_type=std_logic lab=P}
 C {lab_pin.sym} 20 1400 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {VBP replica from VO, 12x the bias PMOS W/L} 40 1440 0 0 0.2 0.2 {}
+T {VBP replica from VO, 48x the bias PMOS W/L; the short
+channel's lower threshold makes PGOOD wait for the
+headroom that regulation needs, and four fingers keep
+P's capacitance low} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1400 0 0 {name=MPS
-W=0.42 L=16 nf=1 mult=1
+W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -450,7 +512,8 @@ C {lab_pin.sym} 280 1370 0 1 {name=l133 sig_type=std_logic lab=P}
 C {lab_pin.sym} 240 1400 0 0 {name=l134 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 280 1430 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 1400 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {IB / 76, trip at 0.24 to 0.32 V of headroom} 300 1440 0 0 0.2 0.2 {}
+T {IB / 19, trip near 0.3 V of VO headroom,
+P clears within 0.3 us} 300 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MPEN
 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -509,7 +572,7 @@ C {lab_pin.sym} 500 1680 0 0 {name=l150 sig_type=std_logic lab=P}
 C {lab_pin.sym} 540 1710 0 1 {name=l151 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 540 1680 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1680 0 0 {name=MG0
-W=4 L=8 nf=1 mult=1
+W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -522,7 +585,7 @@ C {lab_pin.sym} 800 1650 0 1 {name=l153 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 760 1680 0 0 {name=l154 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 800 1710 0 1 {name=l155 sig_type=std_logic lab=G}
 C {lab_pin.sym} 800 1680 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {IB/5 charge current, slow rise, fast fall} 820 1720 0 0 0.2 0.2 {}
+T {2 IB charge current, still slower rise than fall} 820 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1680 0 0 {name=MG4
 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -759,6 +822,41 @@ C {lab_pin.sym} 960 2270 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {capa.sym} 1080 2240 0 0 {name=CW10 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1080 2210 0 1 {name=l205 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1080 2270 0 1 {name=l206 sig_type=std_logic lab=VSS}
+T {Load mirror preset} -40 2320 0 0 0.4 0.4 {}
+T {While T is high, MIRROR, the gate of the amplifier's PMOS load, is pulled
+through the load's own diode by 1.5 IB, so the gate stands near its operating
+point when the start-up releases, in place of VDD. The pull on DRIVE is twice
+as large, so the start-up still wins while the pair is off.} -40 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2520 0 0 {name=MKM
+W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 1 {name=l429 sig_type=std_logic lab=NKM}
+C {lab_pin.sym} -20 2520 0 0 {name=l430 sig_type=std_logic lab=T}
+C {lab_pin.sym} 20 2550 0 1 {name=l431 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2520 0 1 {name=l432 sig_type=std_logic lab=VSS}
+T {on while VO is low} 40 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2520 0 0 {name=MKB[1:0]
+W=3 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 280 2490 0 1 {name=l433 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 240 2520 0 0 {name=l434 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 280 2550 0 1 {name=l435 sig_type=std_logic lab=NKM}
+C {lab_pin.sym} 280 2520 0 1 {name=l436 sig_type=std_logic lab=VSS}
+T {two 3/2 units, 1.5 IB} 300 2560 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p207 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p208 lab=VSS}
 C {ipin.sym} -300 -60 0 0 {name=p209 lab=EN}
@@ -769,3 +867,4 @@ C {iopin.sym} -300 20 0 0 {name=p213 lab=VBP}
 C {iopin.sym} -300 40 0 0 {name=p214 lab=VO}
 C {opin.sym} -300 60 0 0 {name=p215 lab=PGOOD}
 C {iopin.sym} -300 80 0 0 {name=p216 lab=DRIVE}
+C {iopin.sym} -300 100 0 0 {name=p217 lab=MIRROR}

@@ -22,6 +22,7 @@ B 5 97.5 -52.5 102.5 -47.5 {name=VBP dir=inout}
 B 5 97.5 -32.5 102.5 -27.5 {name=VO dir=inout}
 B 5 97.5 -12.5 102.5 -7.5 {name=PGOOD dir=out}
 B 5 97.5 7.5 102.5 12.5 {name=DRIVE dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=MIRROR dir=inout}
 L 4 -100 -50 -80 -50 {}
 T {VDD} -75 -56 0 0 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
@@ -41,5 +42,7 @@ T {VO} 75 -36 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
 T {PGOOD} 75 -16 0 1 0.2 0.2 {}
 T {DRIVE} 75 4 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+T {MIRROR} 75 24 0 1 0.2 0.2 {}
 T {@symname} -40 75 0 0 0.2 0.2 {}
 T {@name} -40 -90 0 0 0.2 0.2 {}

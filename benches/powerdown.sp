@@ -1,0 +1,49 @@
+readyref powerdown: node voltages of the analog blocks with EN low
+* =============================================================================
+* powerdown.sp  node voltages of the analog blocks in power-down
+* =============================================================================
+
+.include ../spice/readyref_analog.spice
+.param vdd=1.8
+
+* -----------------------------------------------------------------------------
+* Supply and controls
+* -----------------------------------------------------------------------------
+vsup    supply  0      {vdd}
+rsup    supply  vdd    1
+ven     en_s    0      0
+ren     en_s    en     1k
+vkick   kick_s  0      0
+rkick   kick_s  kick   1k
+vfast   fast_s  0      0
+rfast   fast_s  fast   1k
+
+* -----------------------------------------------------------------------------
+* Reference and its loads
+* -----------------------------------------------------------------------------
+xdut    vdd 0 en kick fast vref pgood readyref_analog
+cload   vref    0      10p
+vload   vload   0      {vdd}
+xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
+
+* -----------------------------------------------------------------------------
+* Operating point
+* -----------------------------------------------------------------------------
+* An operating point rather than a transient, because a node between off
+* devices settles through leakage over milliseconds after EN falls, and .op
+* gives the level that it settles to.
+.control
+op
+
+* power-down check
+let vref_off = v(vref)
+if vref_off > 0.01
+  echo "Error: VREF is $&vref_off V with EN low, so the macro is not in power-down"
+end
+
+* Every vector goes to a file, because signoff reads each "name = value"
+* line of the log as a figure.
+set filetype=ascii
+write powerdown.raw
+.endc
+.end

@@ -36,7 +36,6 @@ let half = vdd_level / 2
 
 * first wake
 meas tran t_en_a     when v(en)=$&half rise=1
-meas tran t_pgood_a  when v(xdut.pgood)=$&half rise=1 td=20u
 meas tran t_ready_a  when v(ready)=$&half rise=1 td=20u
 meas tran vref_ready_a find v(vref) when v(ready)=$&half rise=1 td=20u
 meas tran vref_final_a avg v(vref) from=90.2u to=100.2u
@@ -44,11 +43,20 @@ meas tran vo_peak_a  max v(xdut.xanalog.vo) from=20.2u to=100.2u
 
 * second wake, half a clock later against CLK
 meas tran t_en_b     when v(en)=$&half rise=2
-meas tran t_pgood_b  when v(xdut.pgood)=$&half rise=1 td=120.7u
 meas tran t_ready_b  when v(ready)=$&half rise=1 td=120.7u
 meas tran vref_ready_b find v(vref) when v(ready)=$&half rise=1 td=120.7u
 meas tran vref_final_b avg v(vref) from=190.7u to=200.7u
 meas tran vo_peak_b  max v(xdut.xanalog.vo) from=120.7u to=200.7u
+
+* PGOOD's first rise, and the time it spends low from then until READY,
+* which is zero unless a runt restarted the count
+meas tran t_pgood_a  when v(xdut.pgood)=$&half rise=1 td=20u
+meas tran t_pgood_b  when v(xdut.pgood)=$&half rise=1 td=120.7u
+let pgood_low = v(xdut.pgood) lt half
+let settled_a = t_pgood_a + 20n
+let settled_b = t_pgood_b + 20n
+meas tran runt_a integ pgood_low from=$&settled_a to=$&t_ready_a
+meas tran runt_b integ pgood_low from=$&settled_b to=$&t_ready_b
 
 let ready_a = 1e6 * (t_ready_a - t_en_a)
 let ready_b = 1e6 * (t_ready_b - t_en_b)
@@ -74,11 +82,13 @@ end
 if vo_peak_b > vo_peak_a
   let vo_peak_v = vo_peak_b
 end
+let pgood_runt_us = 1e6 * (runt_a + runt_b)
 let vref_v = vref_final_b
 echo "t_ready_us = $&t_ready_us"
 echo "t_pgood_us = $&t_pgood_us"
 echo "vref_error_pct = $&vref_error_pct"
 echo "vo_peak_v = $&vo_peak_v"
+echo "pgood_runt_us = $&pgood_runt_us"
 echo "vref_v = $&vref_v"
 echo "phases: EN to READY $&ready_a and $&ready_b us, error $&error_a and $&error_b %"
 

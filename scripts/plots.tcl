@@ -92,30 +92,33 @@ unset multiplot
 # -----------------------------------------------------------------------------
 # Wake-up
 # -----------------------------------------------------------------------------
-# wrdata writes time and value for each vector: EN, KICK, FAST, READY, VREF.
-# EN rises again at 1.1203 ms after 60 us of power-down.
+# wrdata writes time and value for each vector: EN, KICK, FAST, READY, VREF,
+# PGOOD and VO. The first EN rises at 20.2 us, after the supply has come up
+# with EN low.
 
 set wake $typical/spec/wake/tt/wake.txt
 if {![file readable $wake]} {fail "cannot read $wake"}
 
-gnuplot "set terminal pngcairo size 640,560 font ',9'
+gnuplot "set terminal pngcairo size 640,600 font ',9'
 set output '$doc/wake.png'
 set multiplot layout 2,1 title 'Wake-up from power-down, tt, 1.8 V (core extracted, wake bench)'
-set xrange \[-5:35\]
+set xrange \[-2:18\]
 set grid
 set xlabel 'Time from EN (us)'
 set key outside right
-set yrange \[-0.5:8.5\]
-set ytics ('EN' 6.75, 'KICK' 4.75, 'FAST' 2.75, 'READY' 0.75)
+set yrange \[-0.5:10.5\]
+set ytics ('EN' 8.75, 'KICK' 6.75, 'FAST' 4.75, 'PGOOD' 2.75, 'READY' 0.75)
 set ylabel ''
-plot '$wake' using ((\$1-1.1203e-3)*1e6):(\$2/1.2+6) with lines title 'EN', \
-     '' using ((\$1-1.1203e-3)*1e6):(\$4/1.2+4) with lines title 'KICK', \
-     '' using ((\$1-1.1203e-3)*1e6):(\$6/1.2+2) with lines title 'FAST', \
-     '' using ((\$1-1.1203e-3)*1e6):(\$8/1.2) with lines title 'READY'
+plot '$wake' using ((\$1-20.2e-6)*1e6):(\$2/1.2+8) with lines title 'EN', \
+     '' using ((\$1-20.2e-6)*1e6):(\$4/1.2+6) with lines title 'KICK', \
+     '' using ((\$1-20.2e-6)*1e6):(\$6/1.2+4) with lines title 'FAST', \
+     '' using ((\$1-20.2e-6)*1e6):(\$12/1.2+2) with lines title 'PGOOD', \
+     '' using ((\$1-20.2e-6)*1e6):(\$8/1.2) with lines title 'READY'
 set ytics auto
-set yrange \[0:800\]
-set ylabel 'VREF (mV)'
-plot '$wake' using ((\$1-1.1203e-3)*1e6):(\$10*1e3) with lines lw 2 title 'VREF'
+set yrange \[0:1800\]
+set ylabel 'mV'
+plot '$wake' using ((\$1-20.2e-6)*1e6):(\$10*1e3) with lines lw 2 title 'VREF', \
+     '' using ((\$1-20.2e-6)*1e6):(\$14*1e3) with lines title 'VO'
 unset multiplot
 "
 

@@ -572,7 +572,7 @@ C {lab_pin.sym} 500 1680 0 0 {name=l150 sig_type=std_logic lab=P}
 C {lab_pin.sym} 540 1710 0 1 {name=l151 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 540 1680 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1680 0 0 {name=MG0
-W=4 L=1 nf=1 mult=1
+W=4 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -585,7 +585,7 @@ C {lab_pin.sym} 800 1650 0 1 {name=l153 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 760 1680 0 0 {name=l154 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 800 1710 0 1 {name=l155 sig_type=std_logic lab=G}
 C {lab_pin.sym} 800 1680 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {2 IB charge current, still slower rise than fall} 820 1720 0 0 0.2 0.2 {}
+T {IB/5 charge current, slow rise, fast fall} 820 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1680 0 0 {name=MG4
 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

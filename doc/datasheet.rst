@@ -33,7 +33,8 @@ analog section reports PGOOD.
          │                 ▲            ▼
          │   KICK ──► start ┴──────► amp (VA +, VB -) ── VO ──┬── R2A ── VA ── Q1  (1 unit)
          │            │             ▲                         ├── R2B ── VB ── R1 ── Q2  (8 units)
-         │            │             └── pull DRIVE, sense VO ─┘
+         │            │             └── pull DRIVE, preset ───┤
+         │            │                 MIRROR, sense VO      │
          │            │                                       └── R3 ── VRAW ── R4 ── R5 ── VSS
          │            └── PGOOD ──┐                                      │
          │            FAST ──► filter (RF, bypass switch, pull-down) ────┴──► VREF ── 10 pF
@@ -115,7 +116,7 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit f0e15cb
+``signoff run`` of ``signoff/readyref.toml`` on commit 228478c
 (2026-12-26), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model
 rows come from the fitted Verilog-A model in the same run.
@@ -148,76 +149,100 @@ a residual slope.
      - Source
    * - VREF after wake-up
      - 0.7475
-     - 0.7508
-     - 0.7514
+     - 0.7507
+     - 0.7511
      - V
      - extracted, wake bench
    * - VREF sigma under mismatch, tt, row's 100 samples
      -
-     - 2.90
+     - 3.31
      -
      - mV
      - extracted, dc bench
    * - VREF sigma under mismatch, tt, five seed sets pooled
      -
-     - 3.16
+     - 3.29
      -
      - mV
-     - extracted, dc bench, ``make mismatch-seeds`` on be5c485
+     - extracted, dc bench, ``make mismatch-seeds`` on a65133e
    * - Temperature coefficient, box method, -40 to 85 C, ngspice
-     - 31.3
      - 32.5
-     - 33.7
+     - 33.0
+     - 33.9
      - ppm/C
      - extracted, tc bench
    * - Temperature coefficient, body coefficient restored, combined library
-     - 24.8
-     - 25.5
-     - 26.1
+     - 23.1
+     - 25.1
+     - 25.6
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, body coefficient restored, device library
      - 13.2
-     - 14.3
+     - 14.4
      - 15.4
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, model with the combined library's tc1
-     - 19.1
-     - 21.5
-     - 23.5
+     - 18.5
+     - 21.2
+     - 23.4
      - ppm/C
      - model, model bench
    * - PSRR at DC
-     - 60.4
+     - 61.1
      - 77.0
-     - 77.0
+     - 79.0
      - dB
      - extracted, psrr bench
    * - PSRR at 100 kHz
-     - 36.0
-     - 36.6
-     - 37.0
+     - 35.8
+     - 36.5
+     - 36.9
      - dB
      - extracted, psrr bench
    * - Loop phase margin, 10 pF, filter in place
-     - 76.3
-     - 79.9
-     - 83.3
+     - 76.2
+     - 79.8
+     - 83.2
      - deg
      - extracted, loop bench
-   * - EN to READY
-     - 13.2
-     - 14.2
-     - 18.2
+   * - EN to PGOOD
+     - 0.99
+     - 1.70
+     - 2.02
      - us
+     - extracted, wake bench
+   * - EN to READY
+     - 12.8
+     - 13.3
+     - 13.8
+     - us
+     - extracted, wake bench
+   * - VO's peak at wake-up
+     - 1.23
+     - 1.50
+     - 1.69
+     - V
      - extracted, wake bench
    * - VREF error when READY rises
      -
-     - 0.14
-     - 0.48
+     - 0.025
+     - 0.039
      - %
      - extracted, wake bench
+   * - VREF error when READY rises on a 1 ms supply ramp, EN tied high
+     - 0.044
+     - 0.126
+     - 0.137
+     - %
+     - extracted, wake_ramp bench
+   * - Largest distance of a node from its rail, EN low
+     - 0.016
+     - 3.9
+     - 10.7
+     - mV
+     - extracted, powerdown bench
    * - VREF after a 1 us or 1 ms supply ramp
      - 0.7475
      - 0.7506
@@ -233,20 +258,19 @@ a residual slope.
    * - Power-down current, ff_hot
      -
      -
-     - 6.1
+     - 6.2
      - nA
      - extracted, idd bench
    * - Model against transistors, -40 to 85 C
-     - 0.32
-     - 0.46
-     - 0.66
+     - 0.31
+     - 0.43
+     - 0.60
      - mV
      - model and extracted, model bench
 
-The wake-up figures include the rows at 1.62 V, -40 C and 85 C. The
-largest error at READY, 0.48 %, comes from a 1 ms supply ramp with EN
-tied high at ss with low resistors, -40 C, where READY rises at 1.46 V
-while VREF still follows the supply (section 14). The model's estimate
+The wake-up and ramp figures include the rows at 1.62 V, -40 C and 85 C.
+On the 1 ms ramp READY rises at 1.51 V to 1.59 V of supply, once VO has
+the headroom that regulation needs. The model's estimate
 with the restored coefficient reads a few ppm/C below the transistors',
 because it holds the PNP area ratio constant over temperature.
 
@@ -254,8 +278,14 @@ because it holds the PNP area ratio constant over temperature.
 =========
 
 A rising EN starts the bias, and KICK and FAST rise with it without a
-clock. PGOOD rises once the bias runs, VO is regulated, the amplifier has
-headroom and the supply lies above its sense trip. The sequencer's reset
+clock. While VO lies below its release level, the start-up cell pulls
+DRIVE down and holds the gate of the amplifier's PMOS load near its
+operating point, so the amplifier takes over without waiting for that
+gate to fall from VDD. PGOOD rises once the bias runs, VO lies above its
+release level, VO has about 0.3 V of headroom below VDD, which regulation
+needs, and the supply lies above its sense trip. It rises 0.99 us to
+2.02 us after EN over the corners and at 1.62 V, and rises once, with no
+runt before READY. The sequencer's reset
 is released two clock edges after both EN and PGOOD are high, and the
 count then runs. The table gives the clock edges, counted from the first
 rising edge of CLK after both EN and PGOOD are high.
@@ -271,17 +301,20 @@ rising edge of CLK after both EN and PGOOD are high.
      - 5
      - The start-up cell stops pulling DRIVE
    * - FAST falls
-     - 12
+     - 11
      - RF filters VREF again
    * - READY rises
-     - 13
+     - 12
      - VREF lies within 0.5 % of its settled value
 
-EN low clears READY, KICK and FAST at once, with no clock. Before READY, a
-low PGOOD restarts the count. Once READY is high, PGOOD is sampled, and two
-low samples in a row are needed to clear READY, so a supply runt shorter
-than a clock never does. The figure shows the wake-up at tt, 60 us after
-the macro was powered down.
+A low EN or a low PGOOD clears READY and raises KICK and FAST at once,
+with no clock, and the count starts again two edges after both are high.
+A PGOOD runt of any width therefore drops READY for at least 12 clocks.
+PGOOD falls when the supply falls below its sense trip or VO's headroom
+falls below about 0.3 V, which at 1.62 V, 85 C leaves about 40 mV of
+supply margin (section 14). With the clock stopped, READY stays low. The
+figure shows the wake-up at tt, 15 us after the supply came up with EN
+low.
 
 .. image:: wake.png
 
@@ -341,25 +374,26 @@ analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 
 With EN low the bias and the amplifier are off, VO and the filter output
 are pulled to VSS, and the sequencer is held in reset with KICK, FAST and
-READY low. A few nodes of the start-up cell sit between off devices
-instead of at a rail (section 14). The supply current is 6.1 nA at ff_hot,
-1.98 V, 85 C (idd bench, core extracted, the run of section 4).
+READY low. Every node of the analog blocks rests at a rail. The power-down
+bench finds the node farthest from its rail, and it lies 3.9 mV from it
+at tt and at most 10.7 mV at any corner. The supply current is 6.2 nA at
+ff_hot, 1.98 V, 85 C (idd bench). Both come from the run of section 4,
+with the core extracted.
 
 9 Mismatch
 ==========
 
-VREF has a sigma of 2.90 mV over the row's 100 fixed-seed mismatch samples
+VREF has a sigma of 3.31 mV over the row's 100 fixed-seed mismatch samples
 at tt, 1.8 V, 27 C, untrimmed (dc bench, core extracted). One set of 100
 can sit well off the spread, so the same bench was run with four more seed
-sets (``make mismatch-seeds`` on commit be5c485, ``doc/notes.rst`` 3.6).
-The five sets gave 2.85 mV to 3.54 mV, and the 500 samples pool to
-3.16 mV, which is the figure to expect. The amplifier's input offset
+sets (``make mismatch-seeds`` on commit a65133e, ``doc/notes.rst`` 3.6).
+The five sets gave 2.97 mV to 3.55 mV, and the 500 samples pool to
+3.29 mV, which is the figure to expect. The amplifier's input offset
 reaches VREF amplified about sevenfold. A split by device group, made when
 the built macro was reviewed on the earlier R2 of 39.5 units (design
 review R5.2), put about 58 % of the variance in the amplifier's
 pfet_01v8_lvt mirror load and 35 % in the input pair. At ss_cold the row's
-seed set gave 3.20 mV (``make mismatch-cold`` on commit 1ddf4c8, before
-R2 changed). The histogram below is the row's set, from the run of
+seed set gave 3.52 mV (``make mismatch-cold`` on commit a65133e). The histogram below is the row's set, from the run of
 section 4.
 
 .. image:: mismatch.png
@@ -376,7 +410,7 @@ run of section 4, core extracted. The figures are drawn by
 
 .. image:: vref_temperature.png
 
-Supply rejection is 60.4 dB or more at DC and 36.0 dB or more at 100 kHz
+Supply rejection is 61.1 dB or more at DC and 35.8 dB or more at 100 kHz
 over the corners (psrr bench, core extracted, the run of section 4).
 
 .. image:: psrr.png
@@ -455,18 +489,25 @@ within the figure of section 4. Its amplifier gain (2e4) and bandwidth
 supply rejection, noise or mismatch. Its wake-up is faster and cleaner than
 the transistors', because the amplifier's overshoot at wake-up is not
 modelled. Over 1,000 frames of power-down and wake-up at tt
-(``make model-frames`` on commit df20603, before R2 changed, ``doc/notes.rst`` 3.4) it gives EN to READY of 13.6 us to 14.6 us and a VREF
-error at READY of at most 0.0007 %, against 14.2 us and 0.14 % on
-transistors.
+(``make model-frames`` on commit df20603, before R2 changed, ``doc/notes.rst`` 3.4) it gave EN to READY of 13.6 us to 14.6 us and a VREF
+error at READY of at most 0.0007 %. That run used the counts and the
+start-up of the time, and it has not been repeated since the counts were
+lowered and the start-up changed.
 
 13 Verification
 ===============
 
 The sequencer has a self-checking Verilator testbench around a behavioural
-model of the reference and a reset test in Icarus with EN high from time
-zero, and it goes through the stock OpenROAD flow on sky130hd at 1 MHz with
-the slow and fast corners and a 5 % derate. The table gives their figures
-from the run of section 4.
+model of the reference, with a case in which its flops power up set and
+the clock stays stopped, and a reset test in Icarus that samples from the
+first picosecond, once with the clock running and once with it held low.
+It goes through the stock OpenROAD flow on sky130hd at 1 MHz with the slow
+and fast corners and a 5 % derate. The power-up bench runs the sequencer
+synthesised to sky130_fd_sc_hd transistor cells beside the analog blocks,
+with its READY and reset flops held set through the first quarter of a
+1 us and a 1 ms supply ramp, EN tied high and the clock held low, and
+READY stays low until PGOOD at every corner. The table gives their
+figures from the run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -481,53 +522,51 @@ from the run of section 4.
    * - Unknown outputs after reset (Icarus)
      - 0
      - 0
+   * - Time READY is high before PGOOD, flops powered up set (power-up bench)
+     - 0 us
+     - 0 us
    * - Routing violations
      - 0
      - 0
    * - Worst setup slack, slow and fast
-     - 8.20 ns
+     - 8.21 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.172 ns
+     - 0.157 ns
      - at least 0
 
 Four planted faults are caught by the checks: a Miller capacitor typed too
 small in the schematic and the amplifier inputs crossed in the layout (both
 by LVS of readyref_core), the filter's pull-down gated by FASTB in place of
-ENB (by the model's agreement with the transistors) and a synchroniser
-stage dropped from the sequencer (by its testbench).
+ENB (by the model's agreement with the transistors) and the READY flop of
+the sequencer cleared on a clock edge instead of at once (by its
+testbench).
 
 14 Open items and limits
 ========================
 
-The items below stand open in ``signoff/pending``. Each was found by
-reading or simulation in a review and is not repaired yet.
+The items below stand open in ``signoff/pending``.
 
-- A READY flop that powers up set while PGOOD is still low is cleared only
-  through the synchroniser, within three clocks, and stays set if the
-  clock is stopped. The fix needs a supply condition of readyref_start
-  that starts low and acts as an asynchronous reset of its own. The
-  sequencer testbench shows this as its one known miss.
-- On a 1 ms supply ramp to 1.62 V with EN tied high, cold, at a process
-  crossing outside the corners of section 3, READY rose at 1.43 V with
-  VREF 3.2 % low, because PGOOD releases the count at a supply level.
-- VO overshoots at wake-up, so EN to READY reaches 18.2 us at ss with low
-  resistors, 85 C.
-- With EN low, a few nodes of the start-up cell sit between off devices
-  instead of at a rail.
+- VO overshoots at wake-up, to 1.50 V at tt and 1.69 V at ff_hot, because
+  the start-up's VO sense lets go of DRIVE about 0.5 us late. The headroom
+  sense releases the start-up within about 0.3 V of VDD.
+- PGOOD comes up to 2.02 us after EN, over the aim of 1.5 us, because its
+  release filter must rise slower than the VO sense. EN to READY stays
+  within 13.8 us.
 - The model holds the PNP area ratio constant over temperature, so its
   estimate with the body coefficient restored reads a few ppm/C below the
   transistors' (section 4).
-- EN to READY is measured at one phase of the clock, which can be worth up
-  to 1 us.
 - The pair and load of the amplifier are not yet resized for more margin on
   the spread (section 9), and no bench loads VREF with a switched
   capacitor (section 6).
 
-The limits below lie outside the supply range and are not repaired. They
-were found by simulation in decks outside the project (design review,
-R4.2 to R4.4). With the clock stopped after READY, a supply sagging to
-1.36 V to 1.45 V leaves READY high for over 100 us with VREF up to 4.9 %
-low, and a dip of a few microseconds to 0.4 V to 0.7 V leaves READY high
-through the dip. On a slow supply fall at ss, -40 C, PGOOD falls at
-1.434 V, after VREF has left its 0.5 % band at 1.454 V.
+Since READY follows PGOOD at once, a supply that sags below PGOOD's trip
+drops READY with no clock. At 1.62 V and 85 C with slow transistors and
+low resistors PGOOD's rise lies about 35 mV below the supply at three
+sigma of mismatch (``doc/notes.rst`` 3.8), so supply ripple at the bottom
+of the range can drop READY for at least 12 clocks. The sequencer's
+testbench holds READY low whenever PGOOD is low, with or without a clock,
+so a sag or a dip that takes PGOOD low now clears READY at once (design
+review, R4.2 and R4.3, not simulated again at transistor level). On a slow supply fall at
+ss, -40 C, PGOOD fell at 1.434 V, after VREF had left its 0.5 % band at
+1.454 V (R4.4, before the headroom sense changed).

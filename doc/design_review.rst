@@ -58,8 +58,8 @@ in ``signoff/pending``.
        so READY can rise with VREF at zero.
      - high
      - The sequencer is reset while EN or PGOOD is low. PGOOD comes from
-       readyref_start. A READY flop that powers up set with the clock
-       stopped is not covered yet (R4.1).
+       readyref_start. A READY flop that powers up set is cleared by the
+       same reset (R5.4).
      - ``wake`` bench, second case (EN tied high, 1 ms ramp); the
        ``sequencer`` bench (Verilator testbench with a supply ramp and EN
        tied high, Icarus reset test with EN high from time zero); the
@@ -168,25 +168,26 @@ in ``signoff/pending``.
        for 1.4 to 3.7 us. A flop set at power-up was still cleared, by an
        earlier window in which UB is high, not by the bias sense.
      - low
-     - Not built. The repair needs a bias-running sense that starts in its
-       low state, such as a mirror of VBP into a weak pull-down.
-     - Open (``signoff/pending``, ready_powerup)
+     - Not built. The reset became EN and PGOOD instead (R5.4).
+     - ``powerup`` bench (row ready_powerup)
    * - R4.2
      - Clock stopped after READY, supply sagging to 1.36 to 1.45 V, below
        the range: READY stays high for 108 to 144 us with VREF 1.1 % to
        4.9 % low, because PGOOD acts only through the synchroniser once
-       READY is high. This holds for the present sequencer too.
+       READY is high.
      - medium, if the guarantee is read to cover brown-outs with the clock
        stopped
-     - None. The supply range starts at 1.62 V, and the datasheet states
-       the limit.
-     - Datasheet, section 14
+     - Since the repair of R5.4, a low PGOOD clears READY at once without a
+       clock. PGOOD falls with the supply sense or once VO's headroom is
+       below about 0.3 V. The sag itself was not simulated again.
+     - Verilator testbench (READY never high unless EN and PGOOD are);
+       datasheet, section 14
    * - R4.3
      - Clock stopped, dips of 1 to 5 us to 0.4 to 0.7 V: READY stays high
        through the dip with VREF 21 % to 32 % off at 0.5 V and below, and
        is cleared on the recovery.
      - low
-     - None, as R4.2.
+     - As R4.2. The dips were not simulated again.
      - Datasheet, section 14
    * - R4.4
      - Slow supply fall at ss, -40 C: VREF leaves its 0.5 % band at 1.454 V
@@ -219,14 +220,38 @@ in ``signoff/pending``.
      - ss, 1.62 V, 85 C, low resistors: VO overshoots to 1.457 V at wake-up
        and EN to READY is 18.2 us of the 20 us allowed.
      - high for margin
-     - Not repaired.
-     - Open (``signoff/pending``, wake_overshoot)
+     - The core brings the load's gate out as MIRROR, and readyref_start
+       pulls it through the load's diode by 1.5 IB while VO is below the
+       release level, so it stands near its operating point. The pull on
+       DRIVE is 4 IB, plus 2 IB during KICK. P clears four times faster,
+       P high releases T, and the counts are 9 for FAST and 10 for READY.
+       PGOOD comes 0.99 to 2.02 us after EN, over the aim of 1.5 us at tt
+       and ss_cold, and READY 12.8 to 13.8 us. VO still peaks at 1.50 V at
+       tt and 1.69 V at ff_hot, held under VDD by the headroom sense
+       (``doc/notes.rst``, 1.35, 1.36, 1.39).
+     - ``wake`` bench at every corner and at 1.62 V, -40 and 85 C, with
+       the stretch rows wake_pgood_aim and wake_time_aim and the row
+       wake_pgood_runt (``signoff run`` of commit 228478c); the overshoot and
+       the PGOOD aim stay open
+       (``signoff/pending``, wake_overshoot and wake_pgood_aim)
    * - R5.4
      - Icarus, EN high from time zero, clock stopped: a READY flop that
        powers up set holds off its own reset.
      - high
-     - Not repaired, as R4.1.
-     - Open (``signoff/pending``, ready_powerup)
+     - The sequencer's reset is EN and PGOOD, cleared at once and released
+       two edges later. PGOOD starts low on its capacitor, so a flop that
+       powers up set is cleared before the clock runs. A bias-running term
+       that starts low, as a third term, was weighed: it would keep the
+       two-sample runt filter, but it needs a new port and a sense shown
+       to start low at every corner and ramp, which NOR(S, UB) of R4.1
+       failed. Any low PGOOD now drops READY at once, as the datasheet
+       says.
+     - ``powerup`` bench (the synthesised sequencer as sky130_fd_sc_hd
+       cells, its READY and reset flops held set through a quarter of a
+       1 us and a 1 ms ramp, clock held low), row ready_powerup at every
+       corner; the Verilator testbench's stopped-clock case and the Icarus
+       test's stopped-clock DUT, sampled from 1 ps (``signoff run`` of commit
+       228478c)
    * - R5.5
      - R3 and R4 + R5 were drawn as blocks whose centroids lay 36.1 um
        apart, the largest gradient term of the array.
@@ -258,8 +283,13 @@ in ``signoff/pending``.
    * - R5.8
      - EN low: nodes of readyref_start sit between off devices.
      - low
-     - Not repaired.
-     - Open (``signoff/pending``, powerdown_floating)
+     - The start-up switches sit below their bias units, so ND1 rests at
+       VSS, and ND2 has a pull-down of its own. Measured, only ND1 was far
+       from a rail (444 mV at tt), held by the start-up switch as a source
+       follower; the other nodes settle within 11 mV through leakage.
+     - ``powerdown`` bench, row powerdown_float (largest distance of any
+       node from its rail, at most 50 mV) at every corner (``signoff run`` of
+       commit 228478c)
    * - R5.9
      - The model's PNP area ratio is constant over temperature, so its
        silicon estimate reads low, and its planted fault is gross.
@@ -277,15 +307,25 @@ in ``signoff/pending``.
    * - R5.11
      - The wake bench raises EN at one phase of the clock.
      - low
-     - Not repaired.
-     - Open (``signoff/pending``, wake_clock_phase)
+     - The wake bench raises EN twice, half a clock apart, and prints the
+       worse of each figure.
+     - ``wake`` bench at every corner (``signoff run`` of commit 228478c)
    * - R5.12
      - 1 ms ramp to 1.62 V with EN tied high, cold, at a process crossing
        outside the corners: READY rose at VDD = 1.43 V with VREF 3.2 % low.
      - high
-     - Not repaired. In the corner ss_rlow_hot at -40 C the wake bench's
-       ramp case reads 0.481 % against the 0.5 % limit.
-     - Open (``signoff/pending``, ready_slow_ramp)
+     - The VO headroom sense ME is four times stronger (48/0.5 in four
+       fingers), so PGOOD waits until VO has about 0.3 V of headroom, the
+       output device's need. Weighed: a sense of DRIVE saw only 1.5 times
+       the settled current at the old release, and an LVT sense held PGOOD
+       low in regulation (``doc/notes.rst``, 1.37). PGOOD rises at
+       1.567 V at ss, 85 C, low resistors (mean of 100 mismatch samples,
+       sigma 6 mV).
+     - ``wake_ramp`` bench, rows ramp_error and ramp_error_low_supply at
+       every corner, stretch row ramp_error_aim (0.25 %) (``signoff run`` of
+       commit 228478c);
+       ``make ramp-crossings`` and ``make pgood-trip``
+       (``doc/notes.rst``, 3.1 and 3.3)
    * - R6.1
      - Nothing in ``make test`` read device positions, so README's
        matching figures were typed by hand, and one was wrong (R1 lies
@@ -335,8 +375,8 @@ in ``signoff/pending``.
 2 Changes to the plan during design
 ===================================
 
-Four changes to the plan's blocks and ports were made while the design was
-simulated. The review of the first circuit covered all four, by reading the
+Six changes to the plan's blocks and ports were made while the design was
+simulated. The review of the first circuit covered the first four, by reading the
 netlists and by simulation, and found them sound (the VFB break point gives
 the exact loop gain, the DRIVE pull releases between 0.84 V and 0.88 V and
 helps the amplifier below the final VO, and the unbuffered CLK cannot
@@ -374,3 +414,14 @@ that covers it.
        made every clock edge an analog event, which nearly doubled the
        time of the wake bench.
      - ``wake`` bench at every corner
+   * - readyref_core and readyref_start gain the port MIRROR, the gate of
+       the amplifier's PMOS load. The layout brings it to the core's bottom
+       edge beside DRIVE.
+     - The start-up presets the load's gate while it pulls DRIVE, so that
+       the amplifier takes over near its operating point (R5.3).
+     - ``wake`` bench at every corner; LVS of readyref_core. This change has
+       had no separate review yet.
+   * - The sequencer's reset is EN and PGOOD, with no READY term.
+     - A READY flop that powers up set held off its own reset (R5.4).
+     - ``powerup`` and ``sequencer`` benches. This change has had no
+       separate review yet.

@@ -461,6 +461,131 @@ tt, ss_cold, ff_hot and ss_rlow_hot under the device library's reading,
 where the old reading gave 14.4 ppm/C at tt and 13.5 to 14.4 ppm/C over
 the corners (CI run of 95be8a8). The combined reading and ngspice's own figure did not change.
 
+1.35 Load mirror gate at VDD at wake-up
+---------------------------------------
+
+The power-down pull-up leaves the gate of the amplifier's PMOS load at
+VDD, and at wake-up only the pair's half tail (about IB) pulls it down
+through 200 um2 of gate. While the gate climbed down, the start-up held
+DRIVE low with nothing opposing it, so at ss, 1.62 V, 85 C with low
+resistors VO overshot and PGOOD came 5.0 us after EN (schematic runs of
+a one-wake copy of the wake bench in a scratch folder; the CI run of
+95be8a8 gave 6.1 us with the core extracted). The core now brings the
+load's gate out as the port MIRROR, and readyref_start pulls it through
+the load's own diode by 1.5 IB while T is high. The diode limits the pull,
+so the gate stops near its operating point, and PGOOD came after 1.26 us
+at that corner in the same scratch runs.
+
+The remaining delay at ss_cold came from the start-up's pull on DRIVE,
+then 2 IB plus 2 IB during KICK. With the preset taking 1.5 IB from the
+output side and the pair's whole tail sitting on the diode side at low
+VO, the pull won by only about 0.5 IB and VO climbed for a microsecond.
+A preset of 2 IB tied it (VO sagged to 0.47 V with T high, PGOOD after
+2.74 us), a preset of IB gave 2.14 us at ss, 85 C, and a preset gated by
+KICK alone with a matching pull on DRIVE, which keeps the load's two
+sides balanced, left READY unraised after 60 us at ss, 85 C. The pull is
+now 4 IB, plus 2 IB during KICK. With P's faster reset (1.37) and T
+released by P (1.36), PGOOD comes 0.99 to 2.02 us after EN at every
+corner and at 1.62 V, -40 and 85 C, and EN to READY is 12.8 to 13.8 us
+with the counts lowered to 9 for FAST and 10 for READY (wake bench, core
+extracted, the run of commit 228478c named in README). The error at READY
+is at most 0.039 %. PGOOD misses the aim of 1.5 us at tt and ss_cold
+(1.39).
+
+With the load's gate capacitance doubled (eight more 2.5/10 gates on
+MIRROR in a scratch copy of the core's schematic netlist, ss, 1.62 V,
+85 C, low resistors, design of commit 228478c), PGOOD comes after 4.76 us
+and EN to READY is 16.30 us, against 1.31 us and 13.29 us for the same
+copy without them.
+The preset current sets how fast the gate moves, so a larger load needs
+the preset scaled with its area.
+
+1.36 Start-up pull on DRIVE not limited
+---------------------------------------
+
+VO still overshoots at wake-up, to 1.50 V at tt and 1.69 V at ff_hot,
+0.3 us after EN (wake bench, core extracted, the run of commit 228478c),
+because T follows VO through four 0.5/17 devices whose 68 um of channel
+takes about 0.5 us to respond, and DRIVE is held near 0.3 V meanwhile.
+An nfet now pulls T low while P is high, so the start-up lets go once VO
+comes within about 0.3 V of VDD, which bounds the overshoot. Three
+attempts to limit the pull itself were simulated (scratch schematic runs)
+and dropped:
+
+- A diode-connected 0.54/2 LVT replica of the output device, switched
+  onto DRIVE while T is high, so that DRIVE cannot fall below the
+  replica's gate voltage. VO rose more slowly and peaked at 1.36 V at ss,
+  85 C, but PGOOD came after 2.36 us there. With 1.08/2 and 2.16/2 it came
+  after 2.6 and 3.4 us, and at ss_cold after 6.1 and 8.7 us.
+- A sense chain four times shorter with a quarter of the reference
+  current, the same release level and a 16 times shorter response. VO no
+  longer overshot at ss, 85 C, but the start-up and the loop traded VO
+  between 0.1 V and 1.2 V five times before the loop held it.
+- The replica clamp together with a faster P reset, which was slower
+  again (3.74 us).
+
+The overshoot stays open in ``signoff/pending`` (wake_overshoot), with
+the wake bench's vo_peak_v as its figure.
+
+1.37 READY on the supply level in a slow ramp
+---------------------------------------------
+
+On a 1 ms ramp to 1.62 V with EN tied high, PGOOD released where the
+supply sense U tripped (1.44 V at ss, -40 C, low resistors) while the
+output device was in triode (VDD - VO = 0.23 V). VO read 1 % low and
+VREF was 0.57 % low when READY rose (scratch schematic run, the design of
+the CI run of 1969ff9; the CI run gave 0.481 % with the core extracted).
+A copy of the design in which G charged four times faster gave 0.59 %.
+The headroom sense ME is now 48/0.5 in four fingers in place of 24/1,
+and its sink MPS 0.42/4 in place of 0.42/16. The ratio of the two is
+unchanged, but the shorter channel lowers ME's threshold, so P holds
+PGOOD low until VO has about 0.3 V of headroom, and the four times
+stronger sink clears P within 0.3 us once it has. The fingers halve the
+drain area, which sets P's capacitance. Four senses were dropped on the
+way:
+
+- ME as an LVT device (48/1, 6/1 and 3/1) held P high at 1.62 V in
+  regulation, so PGOOD never rose at ss_cold or at ss, 85 C.
+- ME of 96/1 with the old sink gave 0.013 % on the ramp but left P high
+  through the wake-up overshoot, for PGOOD after 4.35 us at ss, 85 C.
+- ME of 48/1 with the old sink gave 0.19 % on the ramp and PGOOD after
+  3.26 us at ss, 85 C, because P cleared at 0.5 V/us.
+- A sense of DRIVE would not serve, because the output device carried
+  only 1.5 times its settled current when PGOOD released.
+
+1.38 ND1 near VDD in power-down
+-------------------------------
+
+With EN low, T is preset high and DRIVE is pulled to VDD, so the start-up
+switch MDT stood as a source follower and held ND1 at VDD less a
+threshold (444 mV from VDD at tt in the powerdown bench). A pull-down on
+ND1 would have drawn current through it. The switches MDT and MDK now sit
+below the bias units, so ND1 rests at VSS through MDT, ND2 has a
+pull-down of its own, and the new preset's node NKM rests at VSS through
+its switch. The largest distance from a rail is now 3.9 mV at tt,
+10.7 mV at ff_hot and 0.016 mV at ss_cold, all at MVO_1 (powerdown bench,
+core extracted, signoff run of commit 228478c).
+
+1.39 PGOOD runts from a fast release filter
+-------------------------------------------
+
+PGOOD's release filter is G, charged by MG0 and discharged at once by any
+failing sense. Charged four and eight times faster (4/2 and 4/1 at VBP in
+place of 4/8), PGOOD came 0.45 to 1.18 us after EN, but at tt and
+ss_cold it first rose while VO fell back to 0.5 to 0.66 V after the
+start-up let go, because T follows VO's fall as slowly as its rise. It
+then fell and rose again 0.4 us later (schematic, scratch runs). Since
+the sequencer's reset is EN and PGOOD, the runt only restarted the count,
+but the bench had read the first rise. At twice the charge current
+(4/4) PGOOD still rose twice at tt and at tt, 1.62 V, -40 C with the core
+extracted. MG0 is back at 4/8, whose rise is slower than the VO sense,
+and the wake bench now prints the time PGOOD spends low between its
+first rise and READY, held at zero by the row wake_pgood_runt. PGOOD
+then comes 0.99 to 2.02 us after EN, over the aim of 1.5 us at tt and
+ss_cold, and EN to READY stays within 13.8 us. A faster PGOOD needs a
+VO sense that follows VO's fall within the filter's time, which 1.36
+did not find.
+
 2 Tool failures
 ===============
 
@@ -834,3 +959,95 @@ The pooled sigma has a standard error of about 3 %, so it lies near 3.0 to
 3.3 mV at 90 % confidence, 17 % to 25 % under the 4 mV limit. The row's
 own set is one of the two lowest, so its 2.90 mV overstates the margin.
 
+The start-up changes of 1.35 to 1.38 added devices to the netlist, which
+renumbers the mismatch draws of every sample. ``make mismatch-seeds`` was
+run again while the working tree held commit a65133e (the release filter
+of 1.39 changed during the run, and it does not enter the dc bench). The
+sets gave 3.31 (the row's), 3.27, 3.55, 3.39 and 2.97 mV, and pooled over
+500 samples 3.29 mV with a mean of 750.66 mV, about two standard errors
+above the 3.16 mV before. No split by device group was run, so whether
+the preset switch's leakage into MIRROR adds to the spread is not known.
+
+
+3.7 READY on a supply ramp at the crossings
+-------------------------------------------
+
+``make ramp-crossings`` runs the wake_ramp bench, a 1 ms supply ramp with
+EN tied high and the clock running, at four crossings and again at
+1.62 V, -40 C and 85 C for each of them. The table gives the supply at
+which READY rose and the error of VREF then, from ``signoff sim`` on the
+design of commit a65133e with the core extracted. That design charged G
+eight times faster than commit 228478c (1.39), so READY rose there at
+most 0.3 us earlier on the ramp than it does now. The rows ramp_error
+and ramp_error_low_supply hold the corners on the present design. The run took 16.6
+minutes on five cores beside other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crossing
+     - Final supply
+     - VDD at READY
+     - Error at READY
+   * - ss, -40 C, R low
+     - 1.62 V
+     - 1.507 V
+     - 0.044 %
+   * - ss, 85 C, R low
+     - 1.62 V
+     - 1.585 V
+     - 0.098 %
+   * - ff, -40 C, R high
+     - 1.98 V
+     - 1.502 V
+     - 0.174 %
+   * - ff, -40 C, R high
+     - 1.62 V
+     - 1.496 V
+     - 0.141 %
+   * - ff, 85 C, R high
+     - 1.62 V
+     - 1.572 V
+     - 0.157 %
+   * - ss, -40 C, R high
+     - 1.62 V
+     - 1.509 V
+     - 0.108 %
+   * - ss, 85 C, R high
+     - 1.62 V
+     - 1.579 V
+     - 0.133 %
+   * - ff, -40 C, R low
+     - 1.62 V
+     - 1.498 V
+     - 0.097 %
+   * - ff, 85 C, R low
+     - 1.62 V
+     - 1.579 V
+     - 0.119 %
+
+Every error lies under the 0.25 % aim. The check kept outside the project
+that found 3.2 % (design review R5.12) was not rerun; its crossing is not
+named in the review.
+
+3.8 PGOOD trip and cold start after the start-up changes
+--------------------------------------------------------
+
+``make pgood-trip`` was run again after the headroom sense changed
+(1.37), on the working tree that became commit a65133e but before the
+start-up's fourth pull unit (MDB6), which acts only while VO is below its
+release level, and with G charged eight times faster than in commit
+228478c (1.39), which moves the trip on a ramp of 1 mV/us by well under
+1 mV. With
+100 mismatch samples at ss, low resistors, 85 C, PGOOD now rises at
+1.567 V at the mean (sigma 6.1 mV, greatest 1.580 V, mean plus three
+sigma 1.585 V) and falls at 1.559 V, so the headroom sense sets it
+35 mV under 1.62 V at three sigma, against 56 mV before. The supply
+condition rises at 1.443 V and falls at 1.358 V, with 80 to 93 mV of
+hysteresis, as in 3.3.
+
+``make mismatch-cold`` (the dc bench from zero with KICK low, 100 samples
+at ss_cold, core extracted, design of commit a65133e) read VREF between
+741.6 mV and 758.0 mV, mean 751.1 mV and sigma 3.52 mV, so no sample hung
+with the stronger pull on DRIVE and the load preset.

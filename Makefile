@@ -77,7 +77,7 @@ build/verilator/readyref_sequencer.so: rtl/readyref_sequencer.sv
 sequencer-cells: build/cells/readyref_sequencer.spice
 
 build/cells/readyref_sequencer.spice: rtl/readyref_sequencer.sv scripts/sequencer_cells.tcl
-	tclsh scripts/sequencer_cells.tcl $< $@
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/sequencer_cells.tcl $< $@
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

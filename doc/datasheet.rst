@@ -374,7 +374,7 @@ analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 
 With EN low the bias and the amplifier are off, VO and the filter output
 are pulled to VSS, and the sequencer is held in reset with KICK, FAST and
-READY low. Every node of the analog blocks rests at a rail. The power-down
+READY low. Every node of the analog blocks settles at a rail. The power-down
 bench finds the node farthest from its rail, and it lies 3.9 mV from it
 at tt and at most 10.7 mV at any corner. The supply current is 6.2 nA at
 ff_hot, 1.98 V, 85 C (idd bench). Both come from the run of section 4,

@@ -564,7 +564,12 @@ below the bias units, so ND1 rests at VSS through MDT, ND2 has a
 pull-down of its own, and the new preset's node NKM rests at VSS through
 its switch. The largest distance from a rail is now 3.9 mV at tt,
 10.7 mV at ff_hot and 0.016 mV at ss_cold, all at MVO_1 (powerdown bench,
-core extracted, signoff run of commit 228478c).
+core extracted, signoff run of commit 228478c). The bench reads the
+settled state from an operating point. A transient at tt on the schematic
+of the design before these pulls, run once in a scratch folder, showed G2,
+G3 and G7 of the PGOOD chain kicked to about 2.05 V and MVO_1 to -0.22 V
+when EN fell, settling through leakage in about 10 ms; that transient was
+not repeated on the present design.
 
 1.39 PGOOD runts from a fast release filter
 -------------------------------------------

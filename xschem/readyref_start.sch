@@ -825,8 +825,9 @@ C {lab_pin.sym} 1080 2270 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {Load mirror preset} -40 2320 0 0 0.4 0.4 {}
 T {While T is high, MIRROR, the gate of the amplifier's PMOS load, is pulled
 through the load's own diode by 1.5 IB, so the gate stands near its operating
-point when the start-up releases, in place of VDD. The pull on DRIVE is twice
-as large, so the start-up still wins while the pair is off.} -40 2360 0 0 0.2 0.2 {}
+point when the start-up releases, in place of VDD. The pull on DRIVE is 4 IB,
+and 6 IB during KICK, so the start-up still wins while the pair's whole tail
+sits on the diode side at low VO.} -40 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2520 0 0 {name=MKM
 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -858,6 +858,24 @@ C {lab_pin.sym} 240 2520 0 0 {name=l434 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 280 2550 0 1 {name=l435 sig_type=std_logic lab=NKM}
 C {lab_pin.sym} 280 2520 0 1 {name=l436 sig_type=std_logic lab=VSS}
 T {two 3/2 units, 1.5 IB} 300 2560 0 0 0.2 0.2 {}
+T {Power-down pulls} -40 2640 0 0 0.4 0.4 {}
+T {With EN low, the PGOOD chain between MG1 and MG0 and the VO sense chain
+sit between off devices, so each node is pulled to VSS.} -40 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MPD[6:0]
+W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l449 sig_type=std_logic lab=G1,G2,G3,G7,MVO_1,MVO_2,MVO_3}
+C {lab_pin.sym} -20 2800 0 0 {name=l450 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 2830 0 1 {name=l451 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2800 0 1 {name=l452 sig_type=std_logic lab=VSS}
+T {one switch a node} 40 2840 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p207 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p208 lab=VSS}
 C {ipin.sym} -300 -60 0 0 {name=p209 lab=EN}

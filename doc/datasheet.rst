@@ -116,7 +116,7 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` of ``signoff/readyref.toml`` on commit 228478c
+``signoff run`` inside ``.ci/run`` on a clean clone of commit 794dcb9
 (2026-12-26), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model
 rows come from the fitted Verilog-A model in the same run.
@@ -155,16 +155,16 @@ a residual slope.
      - extracted, wake bench
    * - VREF sigma under mismatch, tt, row's 100 samples
      -
-     - 3.31
+     - 2.96
      -
      - mV
      - extracted, dc bench
    * - VREF sigma under mismatch, tt, five seed sets pooled
      -
-     - 3.29
+     - 3.14
      -
      - mV
-     - extracted, dc bench, ``make mismatch-seeds`` on a65133e
+     - extracted, dc bench, ``make mismatch-seeds`` on 794dcb9
    * - Temperature coefficient, box method, -40 to 85 C, ngspice
      - 32.5
      - 33.0
@@ -208,9 +208,9 @@ a residual slope.
      - deg
      - extracted, loop bench
    * - EN to PGOOD
-     - 0.99
+     - 1.00
      - 1.70
-     - 2.02
+     - 2.03
      - us
      - extracted, wake bench
    * - EN to READY
@@ -220,8 +220,8 @@ a residual slope.
      - us
      - extracted, wake bench
    * - VO's peak at wake-up
-     - 1.23
-     - 1.50
+     - 1.22
+     - 1.49
      - 1.69
      - V
      - extracted, wake bench
@@ -238,9 +238,9 @@ a residual slope.
      - %
      - extracted, wake_ramp bench
    * - Largest distance of a node from its rail, EN low
-     - 0.016
-     - 3.9
-     - 10.7
+     - 0.0007
+     - 0.0009
+     - 0.027
      - mV
      - extracted, powerdown bench
    * - VREF after a 1 us or 1 ms supply ramp
@@ -258,7 +258,7 @@ a residual slope.
    * - Power-down current, ff_hot
      -
      -
-     - 6.2
+     - 6.3
      - nA
      - extracted, idd bench
    * - Model against transistors, -40 to 85 C
@@ -283,8 +283,8 @@ DRIVE down and holds the gate of the amplifier's PMOS load near its
 operating point, so the amplifier takes over without waiting for that
 gate to fall from VDD. PGOOD rises once the bias runs, VO lies above its
 release level, VO has about 0.3 V of headroom below VDD, which regulation
-needs, and the supply lies above its sense trip. It rises 0.99 us to
-2.02 us after EN over the corners and at 1.62 V, and rises once, with no
+needs, and the supply lies above its sense trip. It rises 1.00 us to
+2.03 us after EN over the corners and at 1.62 V, and rises once, with no
 runt before READY. The sequencer's reset
 is released two clock edges after both EN and PGOOD are high, and the
 count then runs. The table gives the clock edges, counted from the first
@@ -375,20 +375,20 @@ analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 With EN low the bias and the amplifier are off, VO and the filter output
 are pulled to VSS, and the sequencer is held in reset with KICK, FAST and
 READY low. Every node of the analog blocks settles at a rail. The power-down
-bench finds the node farthest from its rail, and it lies 3.9 mV from it
-at tt and at most 10.7 mV at any corner. The supply current is 6.2 nA at
+bench finds the node farthest from its rail, and it lies 0.001 mV from it
+at tt and at most 0.027 mV at any corner. The supply current is 6.3 nA at
 ff_hot, 1.98 V, 85 C (idd bench). Both come from the run of section 4,
 with the core extracted.
 
 9 Mismatch
 ==========
 
-VREF has a sigma of 3.31 mV over the row's 100 fixed-seed mismatch samples
+VREF has a sigma of 2.96 mV over the row's 100 fixed-seed mismatch samples
 at tt, 1.8 V, 27 C, untrimmed (dc bench, core extracted). One set of 100
 can sit well off the spread, so the same bench was run with four more seed
-sets (``make mismatch-seeds`` on commit a65133e, ``doc/notes.rst`` 3.6).
-The five sets gave 2.97 mV to 3.55 mV, and the 500 samples pool to
-3.29 mV, which is the figure to expect. The amplifier's input offset
+sets (``make mismatch-seeds`` on commit 794dcb9, ``doc/notes.rst`` 3.6).
+The five sets gave 2.92 mV to 3.27 mV, and the 500 samples pool to
+3.14 mV, which is the figure to expect. The amplifier's input offset
 reaches VREF amplified about sevenfold. A split by device group, made when
 the built macro was reviewed on the earlier R2 of 39.5 units (design
 review R5.2), put about 58 % of the variance in the amplifier's
@@ -547,10 +547,10 @@ testbench).
 
 The items below stand open in ``signoff/pending``.
 
-- VO overshoots at wake-up, to 1.50 V at tt and 1.69 V at ff_hot, because
+- VO overshoots at wake-up, to 1.49 V at tt and 1.69 V at ff_hot, because
   the start-up's VO sense lets go of DRIVE about 0.5 us late. The headroom
   sense releases the start-up within about 0.3 V of VDD.
-- PGOOD comes up to 2.02 us after EN, over the aim of 1.5 us, because its
+- PGOOD comes up to 2.03 us after EN, over the aim of 1.5 us, because its
   release filter must rise slower than the VO sense. EN to READY stays
   within 13.8 us.
 - The model holds the PNP area ratio constant over temperature, so its

@@ -225,13 +225,13 @@ in ``signoff/pending``.
        release level, so it stands near its operating point. The pull on
        DRIVE is 4 IB, plus 2 IB during KICK. P clears four times faster,
        P high releases T, and the counts are 9 for FAST and 10 for READY.
-       PGOOD comes 0.99 to 2.02 us after EN, over the aim of 1.5 us at tt
-       and ss_cold, and READY 12.8 to 13.8 us. VO still peaks at 1.50 V at
+       PGOOD comes 1.00 to 2.03 us after EN, over the aim of 1.5 us at tt
+       and ss_cold, and READY 12.8 to 13.8 us. VO still peaks at 1.49 V at
        tt and 1.69 V at ff_hot, held under VDD by the headroom sense
        (``doc/notes.rst``, 1.35, 1.36, 1.39).
      - ``wake`` bench at every corner and at 1.62 V, -40 and 85 C, with
        the stretch rows wake_pgood_aim and wake_time_aim and the row
-       wake_pgood_runt (``signoff run`` of commit 228478c); the overshoot and
+       wake_pgood_runt (CI run of commit 794dcb9); the overshoot and
        the PGOOD aim stay open
        (``signoff/pending``, wake_overshoot and wake_pgood_aim)
    * - R5.4
@@ -250,8 +250,7 @@ in ``signoff/pending``.
        cells, its READY and reset flops held set through a quarter of a
        1 us and a 1 ms ramp, clock held low), row ready_powerup at every
        corner; the Verilator testbench's stopped-clock case and the Icarus
-       test's stopped-clock DUT, sampled from 1 ps (``signoff run`` of commit
-       228478c)
+       test's stopped-clock DUT, sampled from 1 ps (CI run of commit 794dcb9)
    * - R5.5
      - R3 and R4 + R5 were drawn as blocks whose centroids lay 36.1 um
        apart, the largest gradient term of the array.
@@ -284,12 +283,13 @@ in ``signoff/pending``.
      - EN low: nodes of readyref_start sit between off devices.
      - low
      - The start-up switches sit below their bias units, so ND1 rests at
-       VSS, and ND2 has a pull-down of its own. Measured, only ND1 was far
-       from a rail (444 mV at tt), held by the start-up switch as a source
-       follower; the other nodes settle within 11 mV through leakage.
+       VSS, and ND2, the PGOOD chain (G1, G2, G3, G7) and the VO sense
+       chain (MVO_1 to MVO_3) have a pull-down each. Measured before, ND1
+       was 444 mV from VDD at tt, held by the start-up switch as a source
+       follower, and the other nodes settled within 11 mV through
+       leakage.
      - ``powerdown`` bench, row powerdown_float (largest distance of any
-       node from its rail, at most 50 mV) at every corner (``signoff run`` of
-       commit 228478c)
+       node from its rail, at most 50 mV) at every corner (CI run of commit 794dcb9)
    * - R5.9
      - The model's PNP area ratio is constant over temperature, so its
        silicon estimate reads low, and its planted fault is gross.
@@ -309,7 +309,7 @@ in ``signoff/pending``.
      - low
      - The wake bench raises EN twice, half a clock apart, and prints the
        worse of each figure.
-     - ``wake`` bench at every corner (``signoff run`` of commit 228478c)
+     - ``wake`` bench at every corner (CI run of commit 794dcb9)
    * - R5.12
      - 1 ms ramp to 1.62 V with EN tied high, cold, at a process crossing
        outside the corners: READY rose at VDD = 1.43 V with VREF 3.2 % low.
@@ -322,8 +322,7 @@ in ``signoff/pending``.
        1.567 V at ss, 85 C, low resistors (mean of 100 mismatch samples,
        sigma 6 mV).
      - ``wake_ramp`` bench, rows ramp_error and ramp_error_low_supply at
-       every corner, stretch row ramp_error_aim (0.25 %) (``signoff run`` of
-       commit 228478c);
+       every corner, stretch row ramp_error_aim (0.25 %) (CI run of commit 794dcb9);
        ``make ramp-crossings`` and ``make pgood-trip``
        (``doc/notes.rst``, 3.1 and 3.3)
    * - R6.1

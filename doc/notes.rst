@@ -485,10 +485,10 @@ A preset of 2 IB tied it (VO sagged to 0.47 V with T high, PGOOD after
 KICK alone with a matching pull on DRIVE, which keeps the load's two
 sides balanced, left READY unraised after 60 us at ss, 85 C. The pull is
 now 4 IB, plus 2 IB during KICK. With P's faster reset (1.37) and T
-released by P (1.36), PGOOD comes 0.99 to 2.02 us after EN at every
+released by P (1.36), PGOOD comes 1.00 to 2.03 us after EN at every
 corner and at 1.62 V, -40 and 85 C, and EN to READY is 12.8 to 13.8 us
 with the counts lowered to 9 for FAST and 10 for READY (wake bench, core
-extracted, the run of commit 228478c named in README). The error at READY
+extracted, CI run of commit 794dcb9). The error at READY
 is at most 0.039 %. PGOOD misses the aim of 1.5 us at tt and ss_cold
 (1.39).
 
@@ -503,8 +503,8 @@ the preset scaled with its area.
 1.36 Start-up pull on DRIVE not limited
 ---------------------------------------
 
-VO still overshoots at wake-up, to 1.50 V at tt and 1.69 V at ff_hot,
-0.3 us after EN (wake bench, core extracted, the run of commit 228478c),
+VO still overshoots at wake-up, to 1.49 V at tt and 1.69 V at ff_hot,
+0.3 us after EN (wake bench, core extracted, CI run of commit 794dcb9),
 because T follows VO through four 0.5/17 devices whose 68 um of channel
 takes about 0.5 us to respond, and DRIVE is held near 0.3 V meanwhile.
 An nfet now pulls T low while P is high, so the start-up lets go once VO
@@ -562,14 +562,18 @@ threshold (444 mV from VDD at tt in the powerdown bench). A pull-down on
 ND1 would have drawn current through it. The switches MDT and MDK now sit
 below the bias units, so ND1 rests at VSS through MDT, ND2 has a
 pull-down of its own, and the new preset's node NKM rests at VSS through
-its switch. The largest distance from a rail is now 3.9 mV at tt,
-10.7 mV at ff_hot and 0.016 mV at ss_cold, all at MVO_1 (powerdown bench,
-core extracted, signoff run of commit 228478c). The bench reads the
-settled state from an operating point. A transient at tt on the schematic
-of the design before these pulls, run once in a scratch folder, showed G2,
-G3 and G7 of the PGOOD chain kicked to about 2.05 V and MVO_1 to -0.22 V
-when EN fell, settling through leakage in about 10 ms; that transient was
-not repeated on the present design.
+its switch. With those changes alone the largest distance from a rail
+was 3.9 mV at tt, 10.7 mV at ff_hot and 0.016 mV at ss_cold, all at
+MVO_1 (powerdown bench, core extracted, signoff run of commit 228478c),
+because the PGOOD chain (G1, G2, G3, G7) and the VO sense chain (MVO_1 to
+MVO_3) still sat between off devices and settled through leakage. A
+transient at tt on the schematic of the design before any of these
+pulls, run once in a scratch folder, showed G2, G3 and G7 kicked to about
+2.05 V and MVO_1 to -0.22 V when EN fell, settling in about 10 ms. Each
+of those seven nodes now has a 0.42/0.5 switch to VSS gated by ENB, and
+the largest distance is 0.001 mV at tt and at most 0.027 mV at any corner
+(the CI run of commit 794dcb9). The bench reads the settled state from
+an operating point, and the transient was not repeated.
 
 1.39 PGOOD runts from a fast release filter
 -------------------------------------------
@@ -586,10 +590,10 @@ but the bench had read the first rise. At twice the charge current
 extracted. MG0 is back at 4/8, whose rise is slower than the VO sense,
 and the wake bench now prints the time PGOOD spends low between its
 first rise and READY, held at zero by the row wake_pgood_runt. PGOOD
-then comes 0.99 to 2.02 us after EN, over the aim of 1.5 us at tt and
-ss_cold, and EN to READY stays within 13.8 us. A faster PGOOD needs a
-VO sense that follows VO's fall within the filter's time, which 1.36
-did not find.
+then comes 1.00 to 2.03 us after EN (CI run of commit 794dcb9), over the
+aim of 1.5 us at tt and ss_cold, and EN to READY stays within 13.8 us. A
+faster PGOOD needs a VO sense that follows VO's fall within the filter's
+time, which 1.36 did not find.
 
 2 Tool failures
 ===============
@@ -970,8 +974,13 @@ run again while the working tree held commit a65133e (the release filter
 of 1.39 changed during the run, and it does not enter the dc bench). The
 sets gave 3.31 (the row's), 3.27, 3.55, 3.39 and 2.97 mV, and pooled over
 500 samples 3.29 mV with a mean of 750.66 mV, about two standard errors
-above the 3.16 mV before. No split by device group was run, so whether
-the preset switch's leakage into MIRROR adds to the spread is not known.
+above the 3.16 mV before. The power-down pulls of commit 794dcb9 added
+seven more devices, and the run on that commit gave 2.96 (the row's),
+3.27, 3.21, 2.92 and 3.15 mV, pooled 3.14 mV with a mean of 750.71 mV
+(8.3 minutes on 8 cores). The two runs differ by about one and a half
+standard errors, within the spread of renumbered draws, so the start-up
+changes show no measurable effect on the spread. No split by device
+group was run.
 
 
 3.7 READY on a supply ramp at the crossings

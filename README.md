@@ -44,7 +44,7 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` on commit 228478c and of `signoff/readyref_core.toml` on commit a65133e (the core is the same in both), made in the working tree on 2026-12-26, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
+The table below gives each row at the typical corner and its worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and ss_rlow_hot (ss, 1.62 V, 85 C, low R and C), a crossing that the project's configuration holds as a fourth corner. The rows at 1.62 V add -40 C and 85 C at each corner. Every figure is from `signoff run` of `signoff/readyref.toml` and `signoff/readyref_core.toml` inside `.ci/run` on a clean clone of commit 794dcb9, 2026-12-26, unless the row names another run. The core is the extracted layout (capacitance only), and the bias, start-up and filter stay schematics, which is why signoff labels the rows of `readyref.toml` "met on the schematic".
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, so the table gives the temperature coefficient in three forms, each named for what it is. The tc rows are ngspice's own figure with the kit's models as they are. The silicon rows are the same tc deck run by the silicon bench with the body coefficient restored in copies of the kit's models made at run time. The combined library states it on the body's model card (tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6, about 25 C), and the device library writes it on the body element itself (tc1 = -1.47e-3, tc2 = 2.7e-6, the same at every corner, about ngspice's 27 C because its tnom line is commented out). ngspice's own kit library applies the device library's coefficient, so at every corner the bench runs a lone unit through that library at the corner's resistor section and holds the restored unit's R(T)/R(25) to it within 3 % of the temperature term (0.39 % to 1.22 % in the run above). Neither reading is settled here, so both are held to the specification's 60 ppm/C in rows of the project's own. The silicon figures are what the kit's stated coefficients predict for silicon. R2/R1 is centred on the device library's reading, where VREF peaks between 20 C and 27 C, and the combined reading leaves a rising slope.
 
@@ -52,7 +52,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 |---|---|---|---|---|
 | VREF after wake-up, typical | 0.7425 to 0.7575 V | 0.7507 V | | met |
 | VREF after wake-up, every corner | 0.735 to 0.765 V | | 0.7475 to 0.7511 V | met |
-| VREF sigma under mismatch, untrimmed, 100 samples | at most 4 mV | 3.31 mV | | met; five seed sets pooled give 3.29 mV (`make mismatch-seeds` on a65133e, `doc/notes.rst` 3.6) |
+| VREF sigma under mismatch, untrimmed, 100 samples | at most 4 mV | 2.96 mV | | met; five seed sets pooled give 3.14 mV (`make mismatch-seeds` on 794dcb9, `doc/notes.rst` 3.6) |
 | Box-method TC, -40 to 85 C, ngspice (body coefficient dropped) | at most 60 ppm/C | 33.0 ppm/C | 33.9 ppm/C (ss_cold) | met |
 | The same, stretch | at most 30 ppm/C | 33.0 ppm/C | 33.9 ppm/C (ss_cold) | missed (stretch, gates nothing) |
 | Box-method TC of the core alone, ngspice | at most 60 ppm/C | 34.3 ppm/C | 35.1 ppm/C (ss_cold) | met (`readyref_core.toml`, three corners) |
@@ -66,16 +66,16 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the table
 | VREF error when READY rises | at most 0.5 % | 0.025 % | 0.025 % (tt) | met |
 | EN to READY at 1.62 V, -40 and 85 C | at most 20 us | 13.8 us | 13.8 us (tt and ss_cold, -40 C) | met (own row), also under the 14 us aim (stretch row) |
 | VREF error when READY rises, 1.62 V, -40 and 85 C | at most 0.5 % | 0.039 % | 0.039 % (tt, 85 C) | met (own row) |
-| EN to PGOOD (last rise before READY) | 1.5 us (aim) | 1.70 us | 1.98 us (ss_cold), 2.02 us at tt, 1.62 V, -40 C | missed (stretch, gates nothing) |
+| EN to PGOOD | 1.5 us (aim) | 1.70 us | 1.99 us (ss_cold), 2.03 us at tt, 1.62 V, -40 C | missed (stretch, gates nothing) |
 | Time PGOOD spends low between its first rise and READY | 0 us | 0 us | 0 us | met (own row, also at 1.62 V) |
-| VO's peak at wake-up | none (printed) | 1.50 V | 1.69 V (ff_hot, 1.98 V) | open (`signoff/pending`, wake_overshoot) |
+| VO's peak at wake-up | none (printed) | 1.49 V | 1.69 V (ff_hot, 1.98 V) | open (`signoff/pending`, wake_overshoot) |
 | VREF error when READY rises on a 1 ms supply ramp, EN tied high | at most 0.5 % | 0.126 % | 0.137 % (ff_hot) | met (own row) |
 | The same on a ramp to 1.62 V, -40 and 85 C | at most 0.5 %, aim 0.25 % | 0.126 % | 0.134 % (ss_cold, 85 C) | met (own row and stretch row) |
 | Time READY is high before PGOOD, READY and reset flops powered up set, clock stopped, 1 us and 1 ms ramps | 0 us | 0 us | 0 us | met (own row, sky130_fd_sc_hd cells) |
-| Largest distance of a node from its rail, EN low | at most 50 mV | 3.9 mV | 10.7 mV (ff_hot) | met (own row) |
+| Largest distance of a node from its rail, EN low | at most 50 mV | 0.001 mV | 0.027 mV (ff_hot) | met (own row) |
 | READY low during a 1.8 V to 1.7 V dip of 10 us | 0 us | 0 us | 0 us | met (own row) |
 | Active supply current | at most 25 uA | 12.4 uA | | met |
-| Power-down current, ff_hot | at most 100 nA | | 6.2 nA | met |
+| Power-down current, ff_hot | at most 100 nA | | 6.3 nA | met |
 | Model against transistors, -40 to 85 C | at most 3 mV | 0.433 mV | 0.599 mV (ss_rlow_hot) | met (model and extracted core) |
 | Sequencer testbench failures | 0 | 0 | | met (logic, no known miss) |
 | Unknown sequencer outputs after reset, Icarus | 0 | 0 | | met (logic, with a stopped-clock case) |
@@ -87,9 +87,9 @@ The table below gives the wake-up and the ramp case at every corner from the sam
 
 | Corner | EN to PGOOD (us) | EN to READY (us) | VO's peak (V) | Error at READY (%) | Ramp: VDD at READY (V) | Ramp: error at READY (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.70 | 13.3 | 1.50 | 0.025 | 1.552 | 0.126 |
-| ss_cold | 1.98 | 13.8 | 1.23 | 0.016 | 1.511 | 0.110 |
-| ff_hot | 1.23 | 12.8 | 1.69 | 0.024 | 1.585 | 0.137 |
+| tt | 1.70 | 13.3 | 1.49 | 0.025 | 1.552 | 0.126 |
+| ss_cold | 1.99 | 13.8 | 1.22 | 0.017 | 1.511 | 0.110 |
+| ff_hot | 1.22 | 12.8 | 1.69 | 0.024 | 1.585 | 0.137 |
 | ss_rlow_hot | 1.45 | 13.3 | 1.35 | 0.022 | 1.587 | 0.097 |
 
 The table below gives the three forms of the box-method coefficient side by side at every corner, from the same run (core extracted).
@@ -107,15 +107,15 @@ The output noise at tt from 10 Hz to 100 kHz is 79.8 uV rms with ngspice's silen
 
 ![VREF against temperature](doc/vref_temperature.png)
 
-VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), drawn by `scripts/plots.tcl` from the signoff run of commit 228478c, 2026-12-26. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
+VREF against temperature at tt, ss_cold and ff_hot, on transistors (core extracted) as ngspice gives them and with the body coefficient restored under each reading (silicon bench), and from the fitted model with and without the combined library's tc1 (model bench), drawn by `scripts/plots.tcl` from the CI run on 794dcb9, 2026-12-26. The other datasheet curves (wake-up, PSRR, mismatch) are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![VREF during supply ramps](doc/vref_ramp.png)
 
-VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench in the signoff run of commit 228478c (core extracted).
+VREF during a 1 us and a 1 ms supply ramp at tt, with KICK and FAST low, from the ramp bench in the CI run on 794dcb9 (core extracted).
 
 ## 3 Layout
 
-readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 134 resistor units and eleven dummies share one orientation in five rows. R2A and R2B fill eight columns each, interleaved in column pairs mirrored about R1, and R3 and R4 + R5 share the divider's ten columns in column pairs on one centroid. R5's lower end meets the VSS tap on metal1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. The load's gate line runs to the core's bottom edge as the port MIRROR, beside DRIVE, for the start-up's preset. In the run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
+readyref_core is 221.7 um by 298.8 um (66,256 um2). The resistor array lies on top, and the PNP array and the amplifier lie below it on either side of a routing channel. The PNPs form a 5 x 5 array with Q1 at the centre, the eight Q2 units round it and sixteen dummies on the outside, inside a substrate guard ring. The 134 resistor units and eleven dummies share one orientation in five rows. R2A and R2B fill eight columns each, interleaved in column pairs mirrored about R1, and R3 and R4 + R5 share the divider's ten columns in column pairs on one centroid. R5's lower end meets the VSS tap on metal1. The input pair is drawn ABBA in two rows with end dummies, and the mirror load is interleaved the same way. The load's gate line runs to the core's bottom edge as the port MIRROR, beside DRIVE, for the start-up's preset. In the clean-clone run above the core has no DRC error in Magic's full rules or the kit's KLayout deck, matches its schematic in netgen, and both planted faults (a Miller capacitor typed too small in the schematic and the amplifier inputs crossed in the layout) fail LVS.
 
 signoff's LVS leaves out every device whose pins all sit on one rail, so it does not see the dummies. The centroid test (`tests/centroid_test.tcl`, run by `make test`) extracts the core flat with its labels kept, reduces each resistor group between its named nets in series and in parallel, where a parallel unit weighs a quarter of a series one, and counts every group and every model, dummies included. The table below gives its output in the clean-clone run above, with the distance it allows beside each pair. Its two planted cases, an input pair device out of its ABBA place and an end dummy of the resistor array left out, both pass signoff's LVS and both fail the test.
 
@@ -133,7 +133,7 @@ A few departures from ideal matching remain, and none of them is simulated apart
 
 ![readyref_core layout](doc/readyref_core_layout.png)
 
-The layout of readyref_core, drawn from the GDS of `make layout` on commit 228478c by `make layout-png` (KLayout in batch).
+The layout of readyref_core, drawn from the GDS of `make layout` on commit 228478c (the same layout as 794dcb9) by `make layout-png` (KLayout in batch).
 
 ## 4 Use
 
@@ -151,6 +151,6 @@ The tests build everything from source (netlists, the sequencer model, the seque
 make test
 ```
 
-The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 1032 s on commit f0e15cb (2026-12-26), and 922 s to 989 s on the three commits before it, under the 30 minutes allowed.
+The sign-off command `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`. On a clean clone with 8 cores and an empty HOME, the whole of `.ci/run` took 1299 s on commit 794dcb9 (2026-12-26), against 1032 s on f0e15cb before the wake_ramp, powerup and powerdown benches, under the 30 minutes allowed.
 
 Other targets are `make netlists`, `make lvs-netlists` (without wire loads), `make sequencer`, `make sequencer-cells` (the sequencer synthesised to sky130_fd_sc_hd cells for the power-up bench), `make layout` (build/layout/readyref_core.gds), `make centroid-test` (the centroid and count test alone, with its planted cases), `make headroom` (the amplifier's saturation margins at tt and ss_cold, on the schematic), `make sequencer-tb` (the sequencer's Verilator testbench and Icarus reset test), `make flow` (the sequencer through the OpenROAD flow, in build/flow), `make model` (the model's fit and comparison at tt), `make output` (output impedance, largest load and noise at tt), and `make plots` and `make layout-png` (the plots in `doc/`, drawn by gnuplot from the Debian package gnuplot-nox and by KLayout, which CI does not need). Six records that take too long for CI have targets of their own, with their results in `doc/notes.rst`: `make crossings`, `make ramp-crossings` (the 1 ms ramp with EN tied high at four crossings, cold and hot, slow and fast), `make mismatch-cold`, `make mismatch-seeds` (the dc bench's 100 samples at tt with the row's seed set and four more, pooled by `scripts/pooled_sigma.tcl`), `make pgood-trip` and `make model-frames` (1,000 frames of power-down and wake-up with the fitted model and the co-simulated sequencer).

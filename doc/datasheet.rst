@@ -285,7 +285,7 @@ gate to fall from VDD. PGOOD rises once the bias runs, VO lies above its
 release level, VO has about 0.3 V of headroom below VDD, which regulation
 needs, and the supply lies above its sense trip. It rises 1.00 us to
 2.03 us after EN over the corners and at 1.62 V, and rises once, with no
-runt before READY. The sequencer's reset
+runt before READY (wake bench, core extracted, the run of section 4). The sequencer's reset
 is released two clock edges after both EN and PGOOD are high, and the
 count then runs. The table gives the clock edges, counted from the first
 rising edge of CLK after both EN and PGOOD are high.

@@ -18,7 +18,7 @@ MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 CROSSINGS  := ss_cold,ss_hot_low,ff_hot_low,ff_cold_low,ss_rlow_cold,ss_rlow_hot,ff_rhigh_cold,ff_rhigh_hot
 
 .PHONY: all netlists lvs-netlists sequencer sequencer-cells layout test measure-test centroid-test wake headroom plots clean
-.PHONY: crossings ramp-crossings pgood-trip mismatch-cold mismatch-seeds layout-png sequencer-tb flow model output model-frames
+.PHONY: crossings ramp-crossings pgood-trip mismatch-cold mismatch-seeds mismatch-split layout-png sequencer-tb flow model output model-frames
 all: netlists lvs-netlists sequencer sequencer-cells layout
 
 # -----------------------------------------------------------------------------
@@ -90,6 +90,7 @@ measure-test:
 	tclsh tests/flow_test.tcl
 	tclsh tests/silicon_test.tcl
 	tclsh tests/rail_distance_test.tcl
+	tclsh tests/mismatch_split_test.tcl
 
 # Centroids and counts of the drawn core, dummies included, which LVS
 # leaves out
@@ -159,6 +160,21 @@ mismatch-seeds: all
 	done
 	tclsh scripts/pooled_sigma.tcl vref_mv build/mismatch-seeds/row/spec/dc \
 	    $(MISMATCH_SEEDS:%=build/mismatch-seeds/%/spec/dc) | tee build/mismatch-seeds/pooled.txt
+
+# The spread split by device group: the row's seed set of 100 samples at the
+# typical corner, on the schematic, once with mismatch on in each group alone
+# and once with all of it on. signoff sim's verdict on the vref_sigma row is
+# not the point here (a group with no effect reads as not measured), so the
+# report, which reads every sample's log and fails on a missing one, judges
+# the runs.
+mismatch-split: all
+	rm -rf build/mismatch-split
+	groups=$$(tclsh scripts/mismatch_split.tcl prepare build/xschem build/mismatch-split) || exit 1; \
+	for group in $$groups; do \
+	    signoff sim -j $(JOBS) --samples 100 --schematic --out build/mismatch-split/$$group/run \
+	        build/mismatch-split/$$group/split.toml dc --corner tt > build/mismatch-split/$$group/run.txt; \
+	done
+	tclsh scripts/mismatch_split.tcl report build/mismatch-split | tee build/mismatch-split/report.txt
 
 # 1,000 frames of power-down and wake-up with the fitted model and the
 # co-simulated sequencer, at the typical corner.

@@ -14,7 +14,7 @@ rsup    supply  vdd    1
 ren     vdd     en     10k
 vkick   kick_s  0      pwl(0 0 5u {vdd} 9u {vdd} 9.01u 0)
 rkick   kick_s  kick   1k
-vfast   fast_s  0      pwl(0 0 5u {vdd} 20u {vdd} 20.01u 0)
+vfast   fast_s  0      pwl(0 0 5u {vdd} 30u {vdd} 30.01u 0)
 rfast   fast_s  fast   1k
 
 * -----------------------------------------------------------------------------
@@ -32,7 +32,7 @@ xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 * two, so their upper units sit in triode by design and only the lower units
 * are read.
 .control
-tran 0.2u 50u
+tran 0.2u 60u
 
 let pair = 1000 * (abs(@m.xdut.xcore.x1.xminp_1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x1.xminp_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let cascode = 1000 * (abs(@m.xdut.xcore.x1.xmcas_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.x1.xmcas_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))

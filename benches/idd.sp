@@ -17,7 +17,7 @@ ven     en_s    0      pwl(0 0 5u {vdd} 100u {vdd} 100.1u 0)
 ren     en_s    en     1k
 vkick   kick_s  0      pwl(0 0 5u {vdd} 9u {vdd} 9.01u 0)
 rkick   kick_s  kick   1k
-vfast   fast_s  0      pwl(0 0 5u {vdd} 20u {vdd} 20.01u 0)
+vfast   fast_s  0      pwl(0 0 5u {vdd} 30u {vdd} 30.01u 0)
 rfast   fast_s  fast   1k
 
 * -----------------------------------------------------------------------------

@@ -11,12 +11,15 @@ readyref loop: core loop gain by double injection at VO, filter in place
 * -----------------------------------------------------------------------------
 * As in psrr.sp, the operating point holds vdd and the transient ramps from
 * zero, to check that the AC ran about the started reference.
+* FAST holds the filter's bypass for 30 us: after the power-up by hand, VREF
+* at ss_cold keeps a tail of the load mirror's pole, about 2 us, that was
+* still 1.5 mV off at 20 us (doc/notes.rst 1.40).
 vsup    supply  0      dc {vdd} pwl(0 0 5u {vdd})
 rsup    supply  vdd    1
 ren     vdd     en     10k
 vkick   kick_s  0      dc 0 pwl(0 0 5u {vdd} 9u {vdd} 9.01u 0)
 rkick   kick_s  kick   1k
-vfast   fast_s  0      dc 0 pwl(0 0 5u {vdd} 20u {vdd} 20.01u 0)
+vfast   fast_s  0      dc 0 pwl(0 0 5u {vdd} 30u {vdd} 30.01u 0)
 rfast   fast_s  fast   1k
 
 * -----------------------------------------------------------------------------
@@ -53,8 +56,8 @@ let ti = (1 - iy) / iy
 let tv = ac1.tv
 wrdata loop.txt tv ti
 
-tran 0.2u 50u
-meas tran vref_settled avg v(vref) from=40u to=50u
+tran 0.2u 60u
+meas tran vref_settled avg v(vref) from=50u to=60u
 
 * the AC is only worth something about the started reference
 let op_error_mv = 1000 * abs($vref_op - vref_settled)

@@ -9,12 +9,15 @@ readyref output: output impedance and noise at VREF, with a resistor noise check
 * -----------------------------------------------------------------------------
 * Supply and controls
 * -----------------------------------------------------------------------------
+* FAST holds the filter's bypass for 30 us: after the power-up by hand, VREF
+* at ss_cold keeps a tail of the load mirror's pole, about 2 us, that was
+* still 1.5 mV off at 20 us (doc/notes.rst 1.40).
 vsup    supply  0      dc {vdd} ac 0 pwl(0 0 5u {vdd})
 rsup    supply  vdd    1
 ren     vdd     en     10k
 vkick   kick_s  0      dc 0 pwl(0 0 5u {vdd} 9u {vdd} 9.01u 0)
 rkick   kick_s  kick   1k
-vfast   fast_s  0      dc 0 pwl(0 0 5u {vdd} 20u {vdd} 20.01u 0)
+vfast   fast_s  0      dc 0 pwl(0 0 5u {vdd} 30u {vdd} 30.01u 0)
 rfast   fast_s  fast   1k
 
 * -----------------------------------------------------------------------------
@@ -81,8 +84,8 @@ let thermal = sqrt(4 * 1.380649e-23 * (273.15 + $temp) * $unit_ohm)
 let resistor_noise_ratio = unit_density / thermal
 echo "resistor_noise_ratio = $&resistor_noise_ratio"
 
-tran 0.2u 50u
-meas tran vref_settled avg v(vref) from=40u to=50u
+tran 0.2u 60u
+meas tran vref_settled avg v(vref) from=50u to=60u
 let op_error_mv = 1000 * abs($vref_op - vref_settled)
 echo "op_error_mv = $&op_error_mv"
 if op_error_mv > 1

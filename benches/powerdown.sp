@@ -33,6 +33,11 @@ xpgload pgood 0 0 vload vload pgood_buffered sky130_fd_sc_hd__buf_1
 * devices settles through leakage over milliseconds after EN falls, and .op
 * gives the level that it settles to.
 .control
+* ngspice's direct Newton iteration from zero converged at ss_rlow_hot on a
+* false point, the supply node at 1.66 V of 1.62 V and resistor nodes at
+* kilovolts, once the amplifier grew (doc/notes.rst 2.13); gmin stepping
+* from the start finds the powered-down state at every corner.
+option noopiter
 op
 
 * power-down check

@@ -214,26 +214,27 @@ namespace eval amp {
     set y    2.0
     set ywell $y
 
-    # Mirror load, two rows, sides cross-coupled about one centroid.  The
-    # end dummies are L 4 rather than L 10 to keep the rows short.
+    # Mirror load, two rows, sides cross-coupled about one centroid.  Each
+    # device is two 7.8/14.2 fingers in series.  The end dummies are L 4
+    # rather than L 14.2 to keep the rows short.
     set mirror_sd {VDD MIRROR_MID DRIVE_MID MIRROR DRIVE}
     lassign [row n VDD {MIRROR VDD} $mirror_sd {
-        {MLDUM_1 pfet_01v8_lvt 2.5 4  1 {VDD VDD}               VDD    0.0}
-        {MLD_A   pfet_01v8_lvt 2.5 10 2 {VDD MIRROR_MID MIRROR} MIRROR 0.6}
-        {MLO_A   pfet_01v8_lvt 2.5 10 2 {VDD DRIVE_MID DRIVE}   MIRROR 0.6}
-        {MLDUM_2 pfet_01v8_lvt 2.5 4  1 {VDD VDD}               VDD    0.6}
+        {MLDUM_1 pfet_01v8_lvt 7.8 4    1 {VDD VDD}               VDD    0.0}
+        {MLD_A   pfet_01v8_lvt 7.8 14.2 2 {VDD MIRROR_MID MIRROR} MIRROR 0.6}
+        {MLO_A   pfet_01v8_lvt 7.8 14.2 2 {VDD DRIVE_MID DRIVE}   MIRROR 0.6}
+        {MLDUM_2 pfet_01v8_lvt 7.8 4    1 {VDD VDD}               VDD    0.6}
     } $y] y xend
     set xwell $xend
     lassign [row n VDD {MIRROR VDD} $mirror_sd {
-        {MLDUM_3 pfet_01v8_lvt 2.5 4  1 {VDD VDD}               VDD    0.0}
-        {MLO_B   pfet_01v8_lvt 2.5 10 2 {VDD DRIVE_MID DRIVE}   MIRROR 0.6}
-        {MLD_B   pfet_01v8_lvt 2.5 10 2 {VDD MIRROR_MID MIRROR} MIRROR 0.6}
-        {MLDUM_4 pfet_01v8_lvt 2.5 4  1 {VDD VDD}               VDD    0.6}
+        {MLDUM_3 pfet_01v8_lvt 7.8 4    1 {VDD VDD}               VDD    0.0}
+        {MLO_B   pfet_01v8_lvt 7.8 14.2 2 {VDD DRIVE_MID DRIVE}   MIRROR 0.6}
+        {MLD_B   pfet_01v8_lvt 7.8 14.2 2 {VDD MIRROR_MID MIRROR} MIRROR 0.6}
+        {MLDUM_4 pfet_01v8_lvt 7.8 4    1 {VDD VDD}               VDD    0.6}
     } $y] y xend
 
     # Second stage, cascode bias and pull-ups
     lassign [row n VDD {DRIVE CASP EN} {VDD OUT CASP CASC DRIVE MIRROR DRIVE_MID MIRROR_MID} {
-        {MOUT            pfet_01v8_lvt 2.7  2 2 {VDD OUT VDD}   DRIVE 0.0}
+        {MOUT            pfet_01v8_lvt 2.4  2 2 {VDD OUT VDD}   DRIVE 0.0}
         {MCASM           pfet_01v8_lvt 1.0  4 1 {VDD CASP}      CASP  0.6}
         {MCASB           pfet_01v8_lvt 1.0  4 1 {VDD CASC}      CASP  0.6}
         {MPD_DRIVE       pfet_01v8     0.42 1 1 {VDD DRIVE}     EN    1.5}
@@ -247,45 +248,46 @@ namespace eval amp {
     # Tail, sinks, cascodes and pull-downs
     set y [expr {$y + 1.0}]
     lassign [row p VSS {VBN ENB CASC} {VSS TAIL OUT CASP CASC PAIR_P PAIR_N DRIVE MIRROR} {
-        {MTAIL      nfet_01v8     4.0  2   2 {VSS TAIL VSS}                 VBN  0.0}
-        {MSINK      nfet_01v8     4.0  2   6 {VSS OUT VSS OUT VSS OUT VSS}  VBN  0.6}
+        {MTAIL      nfet_01v8     4.0  2   4 {VSS TAIL VSS TAIL VSS}        VBN  0.0}
+        {MSINK      nfet_01v8     4.0  2   4 {VSS OUT VSS OUT VSS}          VBN  0.6}
         {MCASS      nfet_01v8     1.6  2   1 {VSS CASP}                     VBN  0.6}
         {MPD_TAIL   nfet_01v8     1.0  0.5 1 {VSS TAIL}                     ENB  0.6}
         {MPD_OUT    nfet_01v8     1.0  0.5 1 {VSS OUT}                      ENB  0.6}
         {MPD_CASC   nfet_01v8     1.0  0.5 1 {VSS CASC}                     ENB  0.6}
         {MPD_PAIR_P nfet_01v8     0.42 1   1 {VSS PAIR_P}                   ENB  0.6}
         {MPD_PAIR_N nfet_01v8     0.42 1   1 {VSS PAIR_N}                   ENB  0.6}
-        {MCAS_P     nfet_01v8_lvt 5.0  0.5 2 {PAIR_P DRIVE PAIR_P}          CASC 1.5}
-        {MCAS_N     nfet_01v8_lvt 5.0  0.5 2 {PAIR_N MIRROR PAIR_N}         CASC 0.6}
+        {MCAS_P     nfet_01v8_lvt 7.5  0.5 3 {PAIR_P DRIVE PAIR_P DRIVE}     CASC 1.5}
+        {MCAS_N     nfet_01v8_lvt 7.5  0.5 3 {PAIR_N MIRROR PAIR_N MIRROR}   CASC 0.6}
         {MCASD      nfet_01v8_lvt 0.42 8   1 {TAIL CASC}                    CASC 0.6}
     } $y] y
 
-    # Input pair, ABBA in two rows with the rows swapped
+    # Input pair, ABBA in four rows, the middle two swapped, so both sides
+    # share one centroid in x and in y.  Each device is five 13.5/3
+    # fingers, 67.5/3, and a side is eight of them, 540/3 (schematic: four
+    # 135/3).
     set pair_sd {VSS TAIL PAIR_P PAIR_N}
+    set pair_p {TAIL PAIR_P TAIL PAIR_P TAIL PAIR_P}
+    set pair_n {TAIL PAIR_N TAIL PAIR_N TAIL PAIR_N}
     set ypair $y
-    lassign [row p VSS {INP INN VSS} $pair_sd {
-        {MPDUM_1 nfet_01v8_lvt 15 3 2 {VSS VSS VSS}                  VSS 0.0}
-        {MINP_A  nfet_01v8_lvt 15 3 4 {TAIL PAIR_P TAIL PAIR_P TAIL} INP 0.6}
-        {MINN_A  nfet_01v8_lvt 15 3 4 {TAIL PAIR_N TAIL PAIR_N TAIL} INN 0.6}
-        {MINN_B  nfet_01v8_lvt 15 3 4 {TAIL PAIR_N TAIL PAIR_N TAIL} INN 0.6}
-        {MINP_B  nfet_01v8_lvt 15 3 4 {TAIL PAIR_P TAIL PAIR_P TAIL} INP 0.6}
-        {MPDUM_2 nfet_01v8_lvt 15 3 2 {VSS VSS VSS}                  VSS 0.6}
-    } $y] y xpair top gates_lower
-    lassign [row p VSS {INP INN VSS} $pair_sd {
-        {MPDUM_3 nfet_01v8_lvt 15 3 2 {VSS VSS VSS}                  VSS 0.0}
-        {MINN_C  nfet_01v8_lvt 15 3 4 {TAIL PAIR_N TAIL PAIR_N TAIL} INN 0.6}
-        {MINP_C  nfet_01v8_lvt 15 3 4 {TAIL PAIR_P TAIL PAIR_P TAIL} INP 0.6}
-        {MINP_D  nfet_01v8_lvt 15 3 4 {TAIL PAIR_P TAIL PAIR_P TAIL} INP 0.6}
-        {MINN_D  nfet_01v8_lvt 15 3 4 {TAIL PAIR_N TAIL PAIR_N TAIL} INN 0.6}
-        {MPDUM_4 nfet_01v8_lvt 15 3 2 {VSS VSS VSS}                  VSS 0.6}
-    } $y] y xend top gates_upper
+    set pair_gates {}
+    set count [dict create P 0 N 0 DUM 0]
+    foreach order {{P N N P} {N P P N} {N P P N} {P N N P}} {
+        set specs [list [list MPDUM_[dict incr count DUM] nfet_01v8_lvt 13.5 3 2 {VSS VSS VSS} VSS 0.0]]
+        foreach side $order {
+            set sd [expr {$side eq "P" ? $pair_p : $pair_n}]
+            lappend specs [list MIN${side}_[dict incr count $side] nfet_01v8_lvt 13.5 3 5 $sd IN$side 0.6]
+        }
+        lappend specs [list MPDUM_[dict incr count DUM] nfet_01v8_lvt 13.5 3 2 {VSS VSS VSS} VSS 0.6]
+        lassign [row p VSS {INP INN VSS} $pair_sd $specs $y] y xpair top gates
+        lappend pair_gates $gates
+    }
     set ytap [expr {$y + 0.4}]
     tap p [expr {$xrow - 0.8}] [expr {$xpair + 0.5}] $ytap VSS
     set ytop [expr {$ytap + 1.5}]
 
     # The INN line lies 2 um right of the INP line.  Its tracks end 2 um
     # further right to give both input routes the same length.
-    foreach gates [list $gates_lower $gates_upper] {
+    foreach gates $pair_gates {
         track_add INP [dict get $gates INP] [expr {$xpair + 0.2}]
         track_add INN [dict get $gates INN] [expr {$xpair + 2.2}]
     }
@@ -303,7 +305,7 @@ namespace eval amp {
 
     set xcap [expr {$xpair + 4.0}]
     box [f $xcap] [f $ypair] [f $xcap] [f $ypair]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCMILLER w 20.5 l 20.5
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCMILLER w 29 l 29
     select cell XCMILLER
     lassign [box values] cx1 cy1 cx2 cy2
     select clear

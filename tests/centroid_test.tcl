@@ -31,9 +31,9 @@ set groups {
     R3             {model res_xhigh_po_5p73 between {VFB VRAW}}                 20
     R4_R5          {model res_xhigh_po_5p73 between {VRAW VSS}}                 30
     res_dummies    {model res_xhigh_po_5p73 tied VSS}                           11
-    pair_VA        {model nfet_01v8_lvt gate VA}                                16
-    pair_VB        {model nfet_01v8_lvt gate VB}                                16
-    pair_dummies   {model nfet_01v8_lvt tied VSS}                                8
+    pair_VA        {model nfet_01v8_lvt gate VA}                                40
+    pair_VB        {model nfet_01v8_lvt gate VB}                                40
+    pair_dummies   {model nfet_01v8_lvt tied VSS}                               16
     mirror_diode   {model pfet_01v8_lvt gate MIRROR between {VDD MIRROR}}        4
     mirror_output  {model pfet_01v8_lvt gate MIRROR between {VDD DRIVE}}         4
     mirror_dummies {model pfet_01v8_lvt tied VDD}                                4
@@ -44,7 +44,7 @@ set totals {
     pnp_05v5_W3p40L3p40   25
     res_xhigh_po_5p73    145
     res_xhigh_po_0p69      6
-    nfet_01v8_lvt         45
+    nfet_01v8_lvt        103
     nfet_01v8             14
     pfet_01v8_lvt         16
     pfet_01v8              5

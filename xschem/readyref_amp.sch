@@ -19,10 +19,10 @@ C {opin.sym} -400 -260 0 0 {name=p8 lab=OUT}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=DRIVE}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=MIRROR}
 T {input pair} 0 -180 0 0 0.3 0.3 {}
-T {Four 60/3 fingers a side, 720 um2, weak inversion.
-About 0.29 mV sigma from the pair alone.} 0 -150 0 0 0.2 0.2 {}
+T {Four 135/3 devices a side, 1620 um2, weak inversion, at the
+current density of the 60/3 units before, so VGS and headroom stay.} 0 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 0 0 0 {name=MINP_1
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 60 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 60 0 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 120 0 0 {name=MINN_1
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 60 150 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 60 120 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MINP_2
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -64,7 +64,7 @@ C {lab_pin.sym} 140 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 180 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 180 0 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 120 0 0 {name=MINN_2
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -78,7 +78,7 @@ C {lab_pin.sym} 140 120 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 180 150 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 180 120 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 0 0 0 {name=MINP_3
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -92,7 +92,7 @@ C {lab_pin.sym} 260 0 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 300 30 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 300 0 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 120 0 0 {name=MINN_3
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {lab_pin.sym} 260 120 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 300 150 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 300 120 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MINP_4
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -120,7 +120,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 420 30 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 120 0 0 {name=MINN_4
-W=60 L=3 nf=1 mult=1
+W=135 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -139,7 +139,7 @@ Their gate bias is a copy of VBN, not of the mirror,
 because a bias taken from the mirror has a zero-current state.
 MCASD sits on TAIL so CASC tracks the input common mode.} 600 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 180 0 0 {name=MCAS_P
-W=10 L=0.5 nf=1 mult=1
+W=22.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -153,7 +153,7 @@ C {lab_pin.sym} 620 180 0 0 {name=l34 lab=CASC}
 C {lab_pin.sym} 660 210 0 1 {name=l35 lab=PAIR_P}
 C {lab_pin.sym} 660 180 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 180 0 0 {name=MCAS_N
-W=10 L=0.5 nf=1 mult=1
+W=22.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -222,8 +222,8 @@ C {lab_pin.sym} 900 250 0 1 {name=l53 lab=CASC}
 C {lab_pin.sym} 860 280 0 0 {name=l54 lab=CASC}
 C {lab_pin.sym} 900 310 0 1 {name=l55 lab=TAIL}
 C {lab_pin.sym} 900 280 0 1 {name=l56 lab=VSS}
-T {tail, two bias units} 0 220 0 0 0.3 0.3 {}
-T {2 x 4/2 copies of the bias diode, 1 uA.} 0 250 0 0 0.2 0.2 {}
+T {tail, four bias units} 0 220 0 0 0.3 0.3 {}
+T {4 x 4/2 copies of the bias diode, 2 uA, two taken from the sink.} 0 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 340 0 0 {name=MTAIL_1
 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,12 +252,40 @@ C {lab_pin.sym} 180 310 0 1 {name=l61 lab=TAIL}
 C {lab_pin.sym} 140 340 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 180 370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 180 340 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 280 340 0 0 {name=MTAIL_3
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 300 310 0 1 {name=l196 lab=TAIL}
+C {lab_pin.sym} 260 340 0 0 {name=l197 lab=VBN}
+C {lab_pin.sym} 300 370 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 300 340 0 1 {name=l199 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=MTAIL_4
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 310 0 1 {name=l200 lab=TAIL}
+C {lab_pin.sym} 380 340 0 0 {name=l201 lab=VBN}
+C {lab_pin.sym} 420 370 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 420 340 0 1 {name=l203 lab=VSS}
 T {mirror load} 0 -560 0 0 0.3 0.3 {}
-T {Each device is 2 x 2 units of 2.5/10, so 5/20 and 100 um2.
-Stacked so the upper unit runs in the linear region. Units of
-L = 20 um left a 2.5 pF gate that slewed for 8 us at wake-up.} 0 -530 0 0 0.2 0.2 {}
+T {Each device is 2 x 2 units of 7.8/14.2, so 15.6/28.4 and 443 um2, 2.2
+times the W/L for 2.25 times the current, so VSG stays. Stacked so the
+upper unit runs in the linear region. The start-up presets the gate.} 0 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -440 0 0 {name=MLD_1
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -271,7 +299,7 @@ C {lab_pin.sym} 20 -440 0 0 {name=l66 lab=MIRROR}
 C {lab_pin.sym} 60 -410 0 1 {name=l67 lab=MIRROR_MID}
 C {lab_pin.sym} 60 -440 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -350 0 0 {name=MLD_3
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -285,7 +313,7 @@ C {lab_pin.sym} 20 -350 0 0 {name=l70 lab=MIRROR}
 C {lab_pin.sym} 60 -320 0 1 {name=l71 lab=MIRROR}
 C {lab_pin.sym} 60 -350 0 1 {name=l72 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -440 0 0 {name=MLD_2
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -299,7 +327,7 @@ C {lab_pin.sym} 140 -440 0 0 {name=l74 lab=MIRROR}
 C {lab_pin.sym} 180 -410 0 1 {name=l75 lab=MIRROR_MID}
 C {lab_pin.sym} 180 -440 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -350 0 0 {name=MLD_4
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -313,7 +341,7 @@ C {lab_pin.sym} 140 -350 0 0 {name=l78 lab=MIRROR}
 C {lab_pin.sym} 180 -320 0 1 {name=l79 lab=MIRROR}
 C {lab_pin.sym} 180 -350 0 1 {name=l80 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -260 0 0 {name=MLO_1
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -327,7 +355,7 @@ C {lab_pin.sym} 20 -260 0 0 {name=l82 lab=MIRROR}
 C {lab_pin.sym} 60 -230 0 1 {name=l83 lab=DRIVE_MID}
 C {lab_pin.sym} 60 -260 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 -170 0 0 {name=MLO_3
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -341,7 +369,7 @@ C {lab_pin.sym} 20 -170 0 0 {name=l86 lab=MIRROR}
 C {lab_pin.sym} 60 -140 0 1 {name=l87 lab=DRIVE}
 C {lab_pin.sym} 60 -170 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -260 0 0 {name=MLO_2
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -355,7 +383,7 @@ C {lab_pin.sym} 140 -260 0 0 {name=l90 lab=MIRROR}
 C {lab_pin.sym} 180 -230 0 1 {name=l91 lab=DRIVE_MID}
 C {lab_pin.sym} 180 -260 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -170 0 0 {name=MLO_4
-W=2.5 L=10 nf=1 mult=1
+W=7.8 L=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -369,11 +397,11 @@ C {lab_pin.sym} 140 -170 0 0 {name=l94 lab=MIRROR}
 C {lab_pin.sym} 180 -140 0 1 {name=l95 lab=DRIVE}
 C {lab_pin.sym} 180 -170 0 1 {name=l96 lab=VDD}
 T {second stage} 600 -560 0 0 0.3 0.3 {}
-T {5.4/2 sets the gate voltage of the load at 18 times
-the load current, under 0.1 mV systematic offset at tt.
-Gate about 0.1 pF, against 9 pF at the load length.} 600 -530 0 0 0.2 0.2 {}
+T {4.8/2 holds DRIVE at the level that 5.4/2 gave with six sink
+units, so the load's output side keeps its margin (make headroom).
+Gate about 0.1 pF, against about 6 pF on MIRROR.} 600 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -440 0 0 {name=MOUT
-W=5.4 L=2 nf=1 mult=1
+W=4.8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -386,8 +414,8 @@ C {lab_pin.sym} 660 -470 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 620 -440 0 0 {name=l98 lab=DRIVE}
 C {lab_pin.sym} 660 -410 0 1 {name=l99 lab=OUT}
 C {lab_pin.sym} 660 -440 0 1 {name=l100 lab=VDD}
-T {sink, six bias units} 600 380 0 0 0.3 0.3 {}
-T {6 x 4/2 copies of the bias diode, 3 uA.} 600 410 0 0 0.2 0.2 {}
+T {sink, four bias units} 600 380 0 0 0.3 0.3 {}
+T {4 x 4/2 copies of the bias diode, 2 uA.} 600 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 480 0 0 {name=MSINK_1
 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -444,43 +472,15 @@ C {lab_pin.sym} 1020 450 0 1 {name=l113 lab=OUT}
 C {lab_pin.sym} 980 480 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 1020 510 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 480 0 0 {name=MSINK_5
-W=4 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1140 450 0 1 {name=l117 lab=OUT}
-C {lab_pin.sym} 1100 480 0 0 {name=l118 lab=VBN}
-C {lab_pin.sym} 1140 510 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1140 480 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 480 0 0 {name=MSINK_6
-W=4 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1260 450 0 1 {name=l121 lab=OUT}
-C {lab_pin.sym} 1220 480 0 0 {name=l122 lab=VBN}
-C {lab_pin.sym} 1260 510 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1260 480 0 1 {name=l124 lab=VSS}
 T {Miller compensation} 600 -300 0 0 0.3 0.3 {}
-T {Cc 20.5 x 20.5 um, about 0.85 pF, for a 2 MHz GBW.
-Rz 0.69/110, about 320 kOhm, puts the zero in the
-left half plane near 600 kHz to restore phase.} 600 -270 0 0 0.2 0.2 {}
+T {Cc 29 x 29 um, about 1.7 pF, for the pair's 2.25 times gm:
+loop gain crosses 1 near 175 kHz at tt. Rz 0.69/110, about
+320 kOhm, puts the zero in the left half plane near 300 kHz.} 600 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 640 -160 0 0 {name=RNULL W=0.69 L=110 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 -190 0 1 {name=l125 lab=DRIVE}
 C {lab_pin.sym} 640 -130 0 1 {name=l126 lab=MILLER}
 C {lab_pin.sym} 620 -160 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -160 0 0 {name=CMILLER W=20.5 L=20.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -160 0 0 {name=CMILLER W=29 L=29 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 760 -190 0 1 {name=l128 lab=MILLER}
 C {lab_pin.sym} 760 -130 0 1 {name=l129 lab=OUT}
 T {power-down switches} 1200 -560 0 0 0.3 0.3 {}

@@ -343,7 +343,7 @@ C {lab_pin.sym} 1580 840 0 1 {name=l444 sig_type=std_logic lab=VSS}
 T {T released once VO nears VDD} 1600 880 0 0 0.2 0.2 {}
 T {Amplifier start-up} -40 1020 0 0 0.4 0.4 {}
 T {While VO is below the release level, T is high and DRIVE, the gate of the
-amplifier's output device, is pulled down by 4 IB, plus 2 IB more while
+amplifier's output device, is pulled down by 6 IB, plus 2 IB more while
 KICK is high. The Miller capacitor then sets the rise of VO near 1 V/us, and
 the amplifier takes over from a gate already near its operating point.
 An injection into VO instead pushed DRIVE above VDD through the Miller
@@ -392,7 +392,7 @@ C {lab_pin.sym} 540 1210 0 1 {name=l409 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 500 1240 0 0 {name=l410 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 540 1270 0 1 {name=l411 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 540 1240 0 1 {name=l412 sig_type=std_logic lab=VSS}
-T {with MDB5 and MDB6, four bias units, 4 IB} 300 1280 0 0 0.2 0.2 {}
+T {with MDB5 to MDB8, six bias units, 6 IB} 300 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1240 0 0 {name=MDB5
 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,6 +421,34 @@ C {lab_pin.sym} 2360 1210 0 1 {name=l445 sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 2320 1240 0 0 {name=l446 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2360 1270 0 1 {name=l447 sig_type=std_logic lab=ND1}
 C {lab_pin.sym} 2360 1240 0 1 {name=l448 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1240 0 0 {name=MDB7
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2620 1210 0 1 {name=l453 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2580 1240 0 0 {name=l454 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2620 1270 0 1 {name=l455 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2620 1240 0 1 {name=l456 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1240 0 0 {name=MDB8
+W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2880 1210 0 1 {name=l457 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2840 1240 0 0 {name=l458 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2880 1270 0 1 {name=l459 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2880 1240 0 1 {name=l460 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1240 0 0 {name=MDK
 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -824,10 +852,10 @@ C {lab_pin.sym} 1080 2210 0 1 {name=l205 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 1080 2270 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {Load mirror preset} -40 2320 0 0 0.4 0.4 {}
 T {While T is high, MIRROR, the gate of the amplifier's PMOS load, is pulled
-through the load's own diode by 1.5 IB, so the gate stands near its operating
-point when the start-up releases, in place of VDD. The pull on DRIVE is 4 IB,
-and 6 IB during KICK, so the start-up still wins while the pair's whole tail
-sits on the diode side at low VO.} -40 2360 0 0 0.2 0.2 {}
+through the load's own diode by 3 IB, so the gate stands near its operating
+point when the start-up releases, in place of VDD. The pull on DRIVE is 6 IB,
+and 8 IB during KICK, so the start-up still wins while the pair's whole tail
+sits on the diode side at low VO. Both scale with the load and the tail.} -40 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2520 0 0 {name=MKM
 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -843,7 +871,7 @@ C {lab_pin.sym} -20 2520 0 0 {name=l430 sig_type=std_logic lab=T}
 C {lab_pin.sym} 20 2550 0 1 {name=l431 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2520 0 1 {name=l432 sig_type=std_logic lab=VSS}
 T {on while VO is low} 40 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2520 0 0 {name=MKB[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 260 2520 0 0 {name=MKB[3:0]
 W=3 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -857,7 +885,7 @@ C {lab_pin.sym} 280 2490 0 1 {name=l433 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 240 2520 0 0 {name=l434 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 280 2550 0 1 {name=l435 sig_type=std_logic lab=NKM}
 C {lab_pin.sym} 280 2520 0 1 {name=l436 sig_type=std_logic lab=VSS}
-T {two 3/2 units, 1.5 IB} 300 2560 0 0 0.2 0.2 {}
+T {four 3/2 units, 3 IB} 300 2560 0 0 0.2 0.2 {}
 T {Power-down pulls} -40 2640 0 0 0.4 0.4 {}
 T {With EN low, the PGOOD chain between MG1 and MG0 and the VO sense chain
 sit between off devices, so each node is pulled to VSS.} -40 2680 0 0 0.2 0.2 {}

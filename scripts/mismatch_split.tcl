@@ -10,12 +10,12 @@
 # each block) into OUT/GROUP/net once for every device group below, and
 # writes OUT/GROUP/split.toml, a configuration that runs the dc bench on
 # those netlists, with vref_mv taken as printed, since a quiet group's
-# sigma is far below a millivolt. In each copy only the group's devices keep their mismatch:
-# every other kit device gets mult=1e12. The kit scales every mismatch term
-# by 1/sqrt(mult) and uses mult for nothing else, so its draw shrinks a
-# millionfold while its DC behaviour stays. The group "all" is the netlists
-# unchanged. Each kit device must fall in exactly one group. prepare prints
-# the group names.
+# sigma is far below a millivolt. In each copy only the group's devices
+# keep their mismatch: every other kit device gets mult=1e12. The kit
+# scales every mismatch term by 1/sqrt(mult) and uses mult for nothing
+# else, so its draw shrinks a millionfold while its DC behaviour stays.
+# The group "all" is the netlists unchanged. Each kit device must fall in
+# exactly one group. prepare prints the group names.
 #
 # report reads OUT/GROUP/run/spec/dc, each a seed set of samples run by
 # signoff sim, through scripts/pooled_sigma.tcl, and prints each group's
@@ -79,6 +79,16 @@ proc read_file {path} {
     return $text
 }
 
+# One line of DEVICE's instance: its mult=1 becomes mult=1e12 unless the
+# device is in the group KEEP. Sets the caller's found once a mult=1 is met.
+proc mark {line device keep} {
+    upvar found found
+    if {![regexp {(^|\s)mult=1(\s|$)} $line]} {return $line}
+    set found 1
+    if {$device ne $keep} {regsub {(^|\s)mult=1(\s|$)} $line {\1mult=1e12\2} line}
+    return $line
+}
+
 # The netlist with mult=1e12 on every kit device outside KEEP. A device is
 # an X line whose model is a kit device (sky130_fd_pr__), with its
 # continuation lines; its mult=1 must be on one of them, unless its model
@@ -90,21 +100,18 @@ proc split_netlist {text keep path} {
     set found 1
     foreach line [split $text \n] {
         if {[string match "+*" $line] && $device ne ""} {
-            if {$device ne $keep && [regsub {(^|\s)mult=1(\s|$)} $line {\1mult=1e12\2} line]} {set found 1}
-            if {$device eq $keep && [regexp {(^|\s)mult=1(\s|$)} $line]} {set found 1}
-            lappend out $line
+            lappend out [mark $line $device $keep]
             continue
         }
         if {!$found} {fail "$path: no mult=1 on the device before: $line"}
         set device ""
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {set subckt $name}
-        if {[regexp {^([Xx]\S*)\s} $line -> instance] && [regexp {\s(sky130_fd_pr__\S+)} $line -> model]
-            && $model ni $::matched_exactly} {
+        if {[regexp {^([Xx]\S*)\s} $line -> instance]
+            && [regexp {\s(sky130_fd_pr__\S+)} $line -> model] && $model ni $::matched_exactly} {
             set device [group_of $subckt $instance]
             if {$device eq ""} {fail "$path: $instance in $subckt is in no group"}
             set found 0
-            if {$device ne $keep && [regsub {(^|\s)mult=1(\s|$)} $line {\1mult=1e12\2} line]} {set found 1}
-            if {$device eq $keep && [regexp {(^|\s)mult=1(\s|$)} $line]} {set found 1}
+            set line [mark $line $device $keep]
         }
         lappend out $line
     }

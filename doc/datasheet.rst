@@ -116,7 +116,7 @@ sky130_fd_sc_hd__buf_1.
 
 The table gives each figure's least, typical (tt) and greatest value over
 the four corners. Unless a row says otherwise, the figures come from
-``signoff run`` inside ``.ci/run`` on a clean clone of commit 794dcb9
+``signoff run`` inside ``.ci/run`` on a clean clone of commit 788a1f5
 (2026-12-26), with readyref_core extracted from its layout (capacitance
 only) and the bias, start-up and filter cells as schematics. The model
 rows come from the fitted Verilog-A model in the same run.
@@ -134,8 +134,8 @@ run through that library within 1.22 % of the temperature term at every
 corner. The silicon rows are what the kit's stated coefficients predict
 for silicon. R2/R1 is centred on the device library's reading, where VREF
 peaks between 20 C and 27 C. Under the combined reading VREF rises by
-2.3 mV to 2.5 mV from -40 C to 85 C at every corner, so its coefficient is
-a residual slope.
+2.1 mV to 2.4 mV from -40 C to 85 C at every corner, flat above 60 C, so
+its coefficient is a residual slope.
 
 .. list-table::
    :header-rows: 1
@@ -148,128 +148,128 @@ a residual slope.
      - Unit
      - Source
    * - VREF after wake-up
-     - 0.7475
+     - 0.7476
      - 0.7507
      - 0.7511
      - V
      - extracted, wake bench
    * - VREF sigma under mismatch, tt, row's 100 samples
      -
-     - 2.96
+     - 2.02
      -
      - mV
      - extracted, dc bench
    * - VREF sigma under mismatch, tt, five seed sets pooled
      -
-     - 3.14
+     - 2.09
      -
      - mV
-     - extracted, dc bench, ``make mismatch-seeds`` on 794dcb9
+     - extracted, dc bench, ``make mismatch-seeds`` on 19819ec, the design of 788a1f5
    * - Temperature coefficient, box method, -40 to 85 C, ngspice
-     - 32.5
-     - 33.0
-     - 33.9
+     - 31.3
+     - 32.3
+     - 33.5
      - ppm/C
      - extracted, tc bench
    * - Temperature coefficient, body coefficient restored, combined library
-     - 23.1
-     - 25.1
-     - 25.6
+     - 23.6
+     - 25.8
+     - 26.0
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, body coefficient restored, device library
-     - 13.2
-     - 14.4
-     - 15.4
+     - 13.4
+     - 14.7
+     - 15.9
      - ppm/C
      - extracted, silicon bench
    * - Temperature coefficient, model with the combined library's tc1
-     - 18.5
-     - 21.2
-     - 23.4
+     - 18.9
+     - 21.8
+     - 23.8
      - ppm/C
      - model, model bench
    * - PSRR at DC
      - 61.1
      - 77.0
-     - 79.0
+     - 79.5
      - dB
      - extracted, psrr bench
    * - PSRR at 100 kHz
-     - 35.8
      - 36.5
-     - 36.9
+     - 37.2
+     - 37.6
      - dB
      - extracted, psrr bench
    * - Loop phase margin, 10 pF, filter in place
-     - 76.2
-     - 79.8
-     - 83.2
+     - 71.9
+     - 77.1
+     - 82.9
      - deg
      - extracted, loop bench
    * - EN to PGOOD
-     - 1.00
-     - 1.70
-     - 2.03
+     - 1.28
+     - 1.84
+     - 2.92
      - us
      - extracted, wake bench
    * - EN to READY
      - 12.8
-     - 13.3
      - 13.8
+     - 14.8
      - us
      - extracted, wake bench
    * - VO's peak at wake-up
-     - 1.22
-     - 1.49
-     - 1.69
+     - 1.32
+     - 1.53
+     - 1.68
      - V
      - extracted, wake bench
    * - VREF error when READY rises
      -
-     - 0.025
-     - 0.039
+     - 0.004
+     - 0.017
      - %
      - extracted, wake bench
    * - VREF error when READY rises on a 1 ms supply ramp, EN tied high
-     - 0.044
-     - 0.126
-     - 0.137
+     - 0.068
+     - 0.107
+     - 0.115
      - %
      - extracted, wake_ramp bench
    * - Largest distance of a node from its rail, EN low
-     - 0.0007
-     - 0.0009
-     - 0.027
+     - 0.0008
+     - 0.0016
+     - 0.032
      - mV
      - extracted, powerdown bench
    * - VREF after a 1 us or 1 ms supply ramp
-     - 0.7475
-     - 0.7506
+     - 0.7477
+     - 0.7507
      - 0.7511
      - V
      - extracted, ramp bench
    * - Active supply current
      -
-     - 12.4
+     - 12.3
      -
      - uA
      - extracted, idd bench
    * - Power-down current, ff_hot
      -
      -
-     - 6.3
+     - 7.0
      - nA
      - extracted, idd bench
    * - Model against transistors, -40 to 85 C
-     - 0.31
-     - 0.43
-     - 0.60
+     - 0.32
+     - 0.44
+     - 0.61
      - mV
      - model and extracted, model bench
 
 The wake-up and ramp figures include the rows at 1.62 V, -40 C and 85 C.
-On the 1 ms ramp READY rises at 1.51 V to 1.59 V of supply, once VO has
+On the 1 ms ramp READY rises at 1.50 V to 1.59 V of supply, once VO has
 the headroom that regulation needs. The model's estimate
 with the restored coefficient reads a few ppm/C below the transistors',
 because it holds the PNP area ratio constant over temperature.
@@ -283,8 +283,8 @@ DRIVE down and holds the gate of the amplifier's PMOS load near its
 operating point, so the amplifier takes over without waiting for that
 gate to fall from VDD. PGOOD rises once the bias runs, VO lies above its
 release level, VO has about 0.3 V of headroom below VDD, which regulation
-needs, and the supply lies above its sense trip. It rises 1.00 us to
-2.03 us after EN over the corners and at 1.62 V, and rises once, with no
+needs, and the supply lies above its sense trip. It rises 1.28 us to
+2.92 us after EN over the corners and at 1.62 V, and rises once, with no
 runt before READY (wake bench, core extracted, the run of section 4). The sequencer's reset
 is released two clock edges after both EN and PGOOD are high, and the
 count then runs. The table gives the clock edges, counted from the first
@@ -326,8 +326,9 @@ extracted).
 
 VREF leaves the macro through RF, so its output impedance is 3.59 MOhm at
 DC and 3.50 MOhm at 1 kHz at tt (output bench, ``make output`` on commit
-0852e66, core extracted). A DC load current of 1.05 nA moves VREF by 0.5 %,
-which is the largest load that VREF can drive within its accuracy, so a
+788a1f5, core extracted, as on 0852e66 before the amplifier was
+resized). A DC load current of 1.05 nA moves VREF by 0.5 %, which is the
+largest load that VREF can drive within its accuracy, so a
 resistive load must exceed about 700 MOhm. A capacitor C that is sampled
 at a rate f draws f C VREF on average and acts as a resistance of
 1 / (f C), so f C must stay below about 1.4 nF/s (1.4 fF at 1 MHz). VREF
@@ -357,12 +358,12 @@ table gives both at tt, with the core extracted.
      - At 1 kHz
      - Source
    * - Transistors and resistor heads (bodies silent)
-     - 79.8 uV rms
-     - 986 nV/rtHz
-     - output bench, ``make output`` on commit 0852e66
+     - 74.5 uV rms
+     - 924 nV/rtHz
+     - output bench, ``make output`` on commit 788a1f5
    * - With the bodies' thermal noise restored
-     - 83.3 uV rms
-     - 1026 nV/rtHz
+     - 78.3 uV rms
+     - 967 nV/rtHz
      - silicon bench, the run of section 4
 
 The restored figure is the one to expect on silicon, as far as the kit
@@ -375,26 +376,89 @@ analysis, so the sequencer's clock adds no noise that ``.noise`` can show.
 With EN low the bias and the amplifier are off, VO and the filter output
 are pulled to VSS, and the sequencer is held in reset with KICK, FAST and
 READY low. Every node of the analog blocks settles at a rail. The power-down
-bench finds the node farthest from its rail, and it lies 0.001 mV from it
-at tt and at most 0.027 mV at any corner. The supply current is 6.3 nA at
+bench finds the node farthest from its rail, and it lies 0.002 mV from it
+at tt and at most 0.032 mV at any corner. The supply current is 7.0 nA at
 ff_hot, 1.98 V, 85 C (idd bench). Both come from the run of section 4,
 with the core extracted.
 
 9 Mismatch
 ==========
 
-VREF has a sigma of 2.96 mV over the row's 100 fixed-seed mismatch samples
-at tt, 1.8 V, 27 C, untrimmed (dc bench, core extracted). One set of 100
-can sit well off the spread, so the same bench was run with four more seed
-sets (``make mismatch-seeds`` on commit 794dcb9, ``doc/notes.rst`` 3.6).
-The five sets gave 2.92 mV to 3.27 mV, and the 500 samples pool to
-3.14 mV, which is the figure to expect. The amplifier's input offset
-reaches VREF amplified about sevenfold. A split by device group, made when
-the built macro was reviewed on the earlier R2 of 39.5 units (design
-review R5.2), put about 58 % of the variance in the amplifier's
-pfet_01v8_lvt mirror load and 35 % in the input pair. At ss_cold the row's
-seed set gave 3.52 mV (``make mismatch-cold`` on commit a65133e). The histogram below is the row's set, from the run of
-section 4.
+VREF has a sigma of 2.02 mV over the row's 100 fixed-seed mismatch samples
+at tt, 1.8 V, 27 C, untrimmed (dc bench, core extracted, the run of
+section 4). One set of 100 can sit well off the spread, so the same bench
+was run with four more seed sets (``make mismatch-seeds`` on commit
+19819ec, the design of 788a1f5, ``doc/notes.rst`` 3.9). The five sets gave
+1.91 mV to 2.32 mV, and the 500 samples pool to 2.09 mV, which is the
+figure to expect. Before the amplifier was resized the same run gave
+2.96 mV for the row's set and 3.14 mV pooled (commit 794dcb9).
+
+The amplifier's input offset reaches VREF amplified about sevenfold. A
+split by device group (``make mismatch-split``, schematic, the row's seed
+set with mismatch on in one group at a time, ``doc/notes.rst`` 3.9) gives
+the shares below on commit 788a1f5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Sigma (mV)
+     - Share of the sum
+   * - Input pair
+     - 1.496
+     - 50.6 %
+   * - Mirror load
+     - 1.072
+     - 26.0 %
+   * - Cascodes and their bias
+     - 0.119
+     - 0.3 %
+   * - Tail
+     - 0.007
+     - 0.0 %
+   * - Second stage and Rz
+     - 0.009
+     - 0.0 %
+   * - Amplifier power-down switches
+     - 0.000
+     - 0.0 %
+   * - R1, R2A, R2B and dummies
+     - 0.839
+     - 15.9 %
+   * - R3, R4, R5
+     - 0.279
+     - 1.8 %
+   * - PNPs
+     - 0.492
+     - 5.5 %
+   * - Bias cell
+     - 0.019
+     - 0.0 %
+   * - Start-up cell
+     - 0.000
+     - 0.0 %
+   * - Filter
+     - 0.000
+     - 0.0 %
+   * - Sum of the groups
+     - 2.104
+     -
+   * - All mismatch on
+     - 2.147
+     -
+
+The load's part fell from 2.23 mV before the resize to 1.07 mV and the
+pair's from 1.84 mV to 1.50 mV (the same run on commit 794dcb9's design),
+so the input pair now carries half of the variance.
+
+The input pair is 540/3 a side and the mirror load 2 x 2 units of
+7.8/14.2 a side. Both carry 2.25 times their former current at the
+current density they had before, so that every saturation margin at ss,
+1.62 V, -40 C stays, and two of the second stage's six sink units moved to
+the tail to pay for it. The resistors and PNPs of the core set a floor of
+0.9 mV to 1.0 mV in the two splits. The histogram below is the row's set,
+from the run of section 4.
 
 .. image:: mismatch.png
 
@@ -420,11 +484,13 @@ over the corners (psrr bench, core extracted, the run of section 4).
 
 readyref_core, which holds the PNP array, the resistor array and the
 amplifier, is drawn in Magic Tcl (``make layout``). It measures 221.7 um by
-298.8 um (66,256 um2) and is DRC and LVS clean in the run of section 4.
+352.4 um (78,131 um2) and is DRC and LVS clean in the run of section 4.
 The PNPs form a 5 x 5 array with Q1 at the centre and sixteen dummies. The
 134 resistor units and eleven dummies lie in five rows, R2A and R2B
 interleaved in column pairs mirrored about R1, and R3 interleaved with
-R4 + R5 on one centroid. The input pair is drawn ABBA with end dummies.
+R4 + R5 on one centroid. The input pair is drawn ABBA in four rows, the
+middle two swapped, with end dummies, and the mirror load is
+cross-coupled in two rows.
 LVS does not see dummies, so a centroid and count test of the project's
 own (``make test``) counts every group of the extracted core and holds
 its centroids. In the run of section 4 the PNP array, the input pair and
@@ -547,18 +613,20 @@ testbench).
 
 The items below stand open in ``signoff/pending``.
 
-- VO overshoots at wake-up, to 1.49 V at tt and 1.69 V at ff_hot, because
+- VO overshoots at wake-up, to 1.53 V at tt and 1.68 V at ff_hot, because
   the start-up's VO sense lets go of DRIVE about 0.5 us late. The headroom
   sense releases the start-up within about 0.3 V of VDD.
-- PGOOD comes up to 2.03 us after EN, over the aim of 1.5 us, because its
-  release filter must rise slower than the VO sense. EN to READY stays
-  within 13.8 us.
+- PGOOD comes up to 2.92 us after EN, over the aim of 1.5 us, because its
+  release filter must rise slower than the VO sense and, since the
+  amplifier grew for the spread, VA and VB charge into a larger gate. EN
+  to READY is at most 14.8 us at ss_cold, over the aim of 14 us and
+  1 us later than before the resize.
+- The spread pools to 2.09 mV over five seed sets, over the goal of
+  2.0 mV (section 9).
 - The model holds the PNP area ratio constant over temperature, so its
   estimate with the body coefficient restored reads a few ppm/C below the
   transistors' (section 4).
-- The pair and load of the amplifier are not yet resized for more margin on
-  the spread (section 9), and no bench loads VREF with a switched
-  capacitor (section 6).
+- No bench loads VREF with a switched capacitor (section 6).
 
 Since READY follows PGOOD at once, a supply that sags below PGOOD's trip
 drops READY with no clock. At 1.62 V and 85 C with slow transistors and

@@ -37,8 +37,9 @@ in ``signoff/pending``.
        emitter resistance of each branch (R1 / ln 8) was left out, and the PNP
        current-gain mismatch was missing.
      - medium
-     - The amplifier is held to about 0.37 mV of input offset sigma, with
-       about 600 um2 per input device and a large LVT load.
+     - The amplifier was held to about 0.37 mV of input offset sigma, with
+       about 600 um2 per input device and a large LVT load; since R5.2 the
+       pair has 1620 um2 a side and the load 443 um2 a side.
      - ``dc`` bench, 100 samples from zero with KICK low (row vref_sigma)
    * - DR2
      - ss, 1.62 V, -40 C: a pfet_01v8 mirror load needs 1.18 V and leaves the
@@ -212,10 +213,21 @@ in ``signoff/pending``.
      - tt: the row's seed set gives 2.89 mV, five seed sets pooled 3.49 mV,
        and the amplifier's mirror load carries about 58 % of the variance.
      - high
-     - The spread is judged over five seed sets as well as the row's 100
-       (``make mismatch-seeds``). The pair and load are not resized yet.
-     - ``make mismatch-seeds`` (``doc/notes.rst``, 3.6); open
-       (``signoff/pending``, spread_margin)
+     - A split by device group put 54 % of the variance in the load and
+       36 % in the pair. Two of the sink's six bias units moved to the
+       tail, and the pair (540/3 a side) and the load (2 x 2 units of
+       7.8/14.2) grew with their current at the same current density, so
+       every margin of the headroom bench at ss, 1.62 V, -40 C stays. Cc
+       is 29 um square, and the start-up's preset and pull scale with the
+       load and the tail (``doc/notes.rst``, 1.40). The row's set gives
+       2.02 mV and five sets pool to 2.09 mV, under the 2.5 mV target and
+       over the 2.0 mV goal. Current 12.3 uA, phase margin 71.9 to 82.9
+       degrees, error at READY at most 0.017 %, but EN to READY 12.8 to
+       14.8 us against 12.8 to 13.8 us before.
+     - ``make mismatch-split`` (``doc/notes.rst``, 3.9) and the CI run on
+       788a1f5, ``make mismatch-seeds`` on 19819ec, the same design; the
+       goal and the 14 us aim stay open (``signoff/pending``, spread_goal
+       and wake_time_aim)
    * - R5.3
      - ss, 1.62 V, 85 C, low resistors: VO overshoots to 1.457 V at wake-up
        and EN to READY is 18.2 us of the 20 us allowed.
@@ -225,15 +237,18 @@ in ``signoff/pending``.
        release level, so it stands near its operating point. The pull on
        DRIVE is 4 IB, plus 2 IB during KICK. P clears four times faster,
        P high releases T, and the counts are 9 for FAST and 10 for READY.
-       PGOOD comes 1.00 to 2.03 us after EN, over the aim of 1.5 us at tt
-       and ss_cold, and READY 12.8 to 13.8 us. VO still peaks at 1.49 V at
-       tt and 1.69 V at ff_hot, held under VDD by the headroom sense
-       (``doc/notes.rst``, 1.35, 1.36, 1.39).
+       PGOOD came 1.00 to 2.03 us after EN and READY 12.8 to 13.8 us (CI
+       run of 794dcb9). Since the amplifier grew for R5.2, the preset is
+       3 IB and the pull on DRIVE 6 IB, plus 2 IB during KICK; PGOOD comes
+       1.28 to 2.92 us after EN and READY 12.8 to 14.8 us, later at
+       ss_cold, where VA and VB charge into the larger pair's gate. VO
+       still peaks at 1.53 V at tt and 1.68 V at ff_hot, held under VDD
+       by the headroom sense (``doc/notes.rst``, 1.35, 1.36, 1.39, 1.40).
      - ``wake`` bench at every corner and at 1.62 V, -40 and 85 C, with
        the stretch rows wake_pgood_aim and wake_time_aim and the row
-       wake_pgood_runt (CI run of commit 794dcb9); the overshoot and
-       the PGOOD aim stay open
-       (``signoff/pending``, wake_overshoot and wake_pgood_aim)
+       wake_pgood_runt (CI run of 788a1f5); the overshoot, the PGOOD aim
+       and the 14 us aim stay open (``signoff/pending``, wake_overshoot,
+       wake_pgood_aim and wake_time_aim)
    * - R5.4
      - Icarus, EN high from time zero, clock stopped: a READY flop that
        powers up set holds off its own reset.

@@ -595,6 +595,84 @@ aim of 1.5 us at tt and ss_cold, and EN to READY stays within 13.8 us. A
 faster PGOOD needs a VO sense that follows VO's fall within the filter's
 time, which 1.36 did not find.
 
+1.40 Amplifier spread: area alone slowed the wake-up
+----------------------------------------------------
+
+The split of 3.9 put 54 % of VREF's variance in the amplifier's
+pfet_01v8_lvt mirror load and 36 % in its nfet_01v8_lvt input pair. The
+headroom bench at ss, 1.62 V, -40 C left 121 mV on the pair and 123 mV on
+its cascode, and each margin had to stay, so neither device's gate
+voltage could move: the flavours, the load's W/L and the pair's current
+density were fixed, and only area was left. Each attempt below was a
+scratch copy of the schematic netlists, judged on the wake bench at tt,
+ss_cold, ff_hot and ss, 1.62 V, 85 C with low resistors and on the loop
+bench at the same corners, against the design of commit 794dcb9 (schematic,
+EN to READY 13.3 to 14.3 us, PGOOD 1.32 to 2.46 us, phase margin 77 to 84
+degrees).
+
+- The load at four times its area (2 x 2 units of 5/20) and nothing
+  else: phase margin 68 degrees at tt, PGOOD runts of 2.4 us at tt and
+  4.9 us at ss_cold, and EN to READY 20.3 us at ss_cold. The preset of
+  the load's gate (1.35) then took four times as long.
+- The same with the preset at 6 IB and the pull on DRIVE 5 IB stronger:
+  no runts and EN to READY as before, but VRAW rang 5.6 % high 4.8 us
+  after EN at tt, and a power-up at ss_cold had not settled at 20 us.
+- Load and pair at twice their area: phase margin 63.5 degrees at ss,
+  85 C, and a 6.9 us PGOOD runt there (3.6 us with the preset doubled
+  and 2 IB more on DRIVE). With the nulling resistor doubled the margin
+  came back to 72.5 to 82.9 degrees, but VO overshot further and EN to
+  READY grew to 14.3 to 16.8 us; with Cc 1.4 times larger it was 13.3 to
+  14.8 us.
+- The load at twice its area with Cc 1.4 times larger: EN to READY 12.8
+  to 13.8 us, but the error at READY 0.094 % at ss_cold against 0.021 %,
+  and the pair untouched. The pair at twice its area alone: a 1.16 us
+  runt at tt and 15.3 us at ss, 85 C. The load at four times its area
+  with Cc 1.4 times larger: 0.48 % at READY at ss_cold and EN to READY
+  18.8 us at ss, 85 C.
+
+The cause is the gate capacitance. The load's gate pole and the pair's
+gate load on VA and VB scale with area at a fixed current, so with the
+same bias each halving of a group's spread slowed the amplifier fourfold.
+The fix moves current to where it buys matching: two of the six sink
+units move to the tail (2 uA, with the same total), and the pair and the
+load grow with their current at the same current density, so every gate
+voltage and margin stays. The pair is 540/3 a side (2.25 times 240/3),
+the cascodes 22.5/0.5, the load 2 x 2 units of 7.8/14.2 (4.4 times the
+area at 2.2 times the W/L), the output device 4.8/2 to hold DRIVE where
+the load's output side keeps its margin, and Cc 29 um square (1.7 pF) for
+the pair's higher gm. The preset of the load's gate is 3 IB and the pull
+on DRIVE 6 IB, plus 2 IB during KICK, because the whole tail sits on the
+diode side at low VO. Margins at ss, 1.62 V, -40 C (``make headroom``,
+schematic): pair 122.0 mV, cascode 125.3 mV, tail 330.8 mV, load diode
+702.9 mV, load output 777.3 mV, second stage 186.6 mV, sink 1171.4 mV,
+each at least the 121.2, 123.1, 330.6, 688.5, 775.0, 185.6 and 1171.3 mV
+before. With units of 7.1/14.2 the load's output side had 771.4 mV, and a
+smaller output device that lowered DRIVE took it from the cascode or the
+second stage, so the load's W/L rose instead. A load of 3.3 times its
+area (6.4/11.7) settled faster after a power-up at ss_cold but gave
+EN to READY 14.3 us at tt; pair and load a further 1.27 times larger gave
+phase margin 66 degrees at ff_hot and EN to READY 16.3 us at ss, 85 C.
+
+Attempts to bring PGOOD back at ss_cold on this design (schematic,
+PGOOD 2.71 us there): a pull on DRIVE of 8 IB gave 3.28 us, and 3.33 us
+with 4 IB during KICK; pulls of 5 IB and 4 IB gave 2.99 us and 3.37 us;
+Cc of 25 um square gave 2.56 us but 4.10 us at ss, 85 C with low
+resistors, and 22 um square left 53 degrees of phase margin at ff_hot
+and PGOOD runts; the pair at 1.5 times its area (110/2.45 units) gave
+2.73 us.
+
+What stays worse: EN to READY is 12.8 to 14.8 us (wake bench, core
+extracted, CI run of 788a1f5) against 12.8 to 13.8 us, PGOOD comes 1.28
+to 2.92 us after EN against 1.00 to 2.03 us, and
+the stretch row wake_time_aim (14 us) misses at ss_cold, because VA and
+VB charge through R2A and R2B into 2.25 times the pair's gate and the
+start-up lets go while the core is still low (``signoff/pending``,
+wake_time_aim). A power-up with KICK and FAST driven by hand, as in the
+loop, psrr and output benches, leaves VREF at ss_cold with a tail of the
+load's gate pole, about 2 us, that was 1.5 mV off 20 us after the ramp
+with the body coefficient restored (silicon bench, noise deck), so those
+benches hold FAST for 30 us and read the settled value at 50 to 60 us.
+
 2 Tool failures
 ===============
 
@@ -721,6 +799,18 @@ the test rightly found nothing. The planted case now
 swaps two devices of the input pair's upper row, which keeps every net
 and size, so that signoff's LVS passes while the pair's centroids part
 by 7.0 um.
+
+2.13 A false operating point in power-down
+------------------------------------------
+
+With the amplifier resized, the powerdown bench's .op at ss, 1.62 V, 85 C
+with low resistors converged on a point with the supply node at 1.66 V on
+a 1.62 V source and resistor nodes inside the extracted core at up to
+2 kV, and rail_distance.tcl rightly read 2 kV from a rail (signoff run of
+the working tree before commit 19819ec, with load units of 7.1/14.2). The same deck with ``option noopiter``, which skips
+ngspice's first direct Newton iteration and starts from gmin stepping,
+found every node within a microvolt of a rail, and so did
+``gminsteps=0``. The bench now sets noopiter before its .op.
 
 3 Records outside CI
 ====================
@@ -1065,3 +1155,147 @@ hysteresis, as in 3.3.
 at ss_cold, core extracted, design of commit a65133e) read VREF between
 741.6 mV and 758.0 mV, mean 751.1 mV and sigma 3.52 mV, so no sample hung
 with the stronger pull on DRIVE and the load preset.
+
+3.9 Spread split by device group
+--------------------------------
+
+``make mismatch-split`` writes copies of the schematic netlists in which
+only one group of devices keeps its mismatch: every other kit device gets
+mult=1e12, and the kit divides each mismatch term by sqrt(mult) and uses
+mult for nothing else, so those draws shrink a millionfold while every
+device keeps its DC behaviour (``scripts/mismatch_split.tcl``). Each copy
+runs the dc bench with the row's seed set of 100 samples at tt, 1.8 V,
+27 C, on the schematic, and a thirteenth run keeps all mismatch. The draws
+of one sample are the same in every copy, so the group variances add up to
+the whole. The standard cells of the control buffers keep their mismatch
+in every copy.
+
+On the design of commit 794dcb9 (run on the sources of c3f59b3, which
+differ from it in docs only):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Sigma (mV)
+     - Share of the sum
+   * - Input pair
+     - 1.835
+     - 36.4 %
+   * - Mirror load
+     - 2.233
+     - 54.0 %
+   * - Cascodes and their bias
+     - 0.198
+     - 0.4 %
+   * - Tail
+     - 0.012
+     - 0.0 %
+   * - Second stage and Rz
+     - 0.009
+     - 0.0 %
+   * - Amplifier power-down switches
+     - 0.000
+     - 0.0 %
+   * - R1, R2A, R2B and dummies
+     - 0.707
+     - 5.4 %
+   * - R3, R4, R5
+     - 0.351
+     - 1.3 %
+   * - PNPs
+     - 0.474
+     - 2.4 %
+   * - Bias cell
+     - 0.020
+     - 0.0 %
+   * - Start-up cell
+     - 0.000
+     - 0.0 %
+   * - Filter
+     - 0.000
+     - 0.0 %
+   * - Sum of the groups
+     - 3.040
+     -
+   * - All mismatch on
+     - 3.009
+     -
+
+The load (pfet_01v8_lvt, 10.89 mV um) and the pair (nfet_01v8_lvt,
+5.46 mV um) carry 90 % between them; the core's resistor ratio R2/R1 and
+its divider R3/R4 add 6.7 %, the PNPs 2.4 %, and the cascodes 0.4 %. The
+tail, the second stage, the amplifier's power-down switches, the bias
+and start-up cells and the filter add nothing measurable, as they carry
+no offset or sit outside the loop. The resistors and PNPs together set a
+floor of about 0.92 mV (1.01 mV in the split after the resize) that no
+change of the amplifier moves.
+
+After the resize of 1.40, on commit 788a1f5 (the adding of devices
+renumbers every draw, so single groups move by their own sampling error
+of about 7 % as well):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group
+     - Sigma (mV)
+     - Share of the sum
+   * - Input pair
+     - 1.496
+     - 50.6 %
+   * - Mirror load
+     - 1.072
+     - 26.0 %
+   * - Cascodes and their bias
+     - 0.119
+     - 0.3 %
+   * - Tail
+     - 0.007
+     - 0.0 %
+   * - Second stage and Rz
+     - 0.009
+     - 0.0 %
+   * - Amplifier power-down switches
+     - 0.000
+     - 0.0 %
+   * - R1, R2A, R2B and dummies
+     - 0.839
+     - 15.9 %
+   * - R3, R4, R5
+     - 0.279
+     - 1.8 %
+   * - PNPs
+     - 0.492
+     - 5.5 %
+   * - Bias cell
+     - 0.019
+     - 0.0 %
+   * - Start-up cell
+     - 0.000
+     - 0.0 %
+   * - Filter
+     - 0.000
+     - 0.0 %
+   * - Sum of the groups
+     - 2.104
+     -
+   * - All mismatch on
+     - 2.147
+     -
+
+The load's part fell from 2.23 mV to 1.07 mV, as 4.4 times the area at
+the same gm over current predicts. The pair's fell from 1.84 mV to
+1.50 mV, where 2.25 times the area predicts 1.22 mV; the gap is larger
+than the sampling error of two sets of 100 (about 10 %) and was not
+traced. The pair now carries half the variance, and its gate is what
+slows the wake-up (1.40).
+
+``make mismatch-seeds`` on commit 19819ec, whose design is that of
+788a1f5, with the core extracted, gave 2.02 (the row's), 2.22, 1.91, 1.97
+and 2.32 mV, pooled 2.09 mV over 500 samples with a mean of 750.68 mV
+(11.0 minutes on 8 cores), against 3.14 mV before. The pooled figure has
+a standard error of about 3 %, so it lies near 2.0 to 2.2 mV at 90 %
+confidence: under the 2.5 mV target and at or over the 2.0 mV goal.

@@ -344,8 +344,8 @@ T {T released once VO nears VDD} 1600 880 0 0 0.2 0.2 {}
 T {Amplifier start-up} -40 1020 0 0 0.4 0.4 {}
 T {While VO is below the release level, T is high and DRIVE, the gate of the
 amplifier's output device, is pulled down by 6 IB, plus 2 IB more while
-KICK is high. The Miller capacitor then sets the rise of VO near 1 V/us, and
-the amplifier takes over from a gate already near its operating point.
+KICK is high. The Miller capacitor then limits how fast VO rises, and the
+amplifier takes over from a gate already near its operating point.
 An injection into VO instead pushed DRIVE above VDD through the Miller
 capacitor and the two fought at ss_cold for 7 us. The switches sit below
 the bias units, so that ND1 and ND2 rest at VSS in power-down.} -40 1060 0 0 0.2 0.2 {}

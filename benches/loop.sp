@@ -10,10 +10,8 @@ readyref loop: core loop gain by double injection at VO, filter in place
 * Supply and controls
 * -----------------------------------------------------------------------------
 * As in psrr.sp, the operating point holds vdd and the transient ramps from
-* zero, to check that the AC ran about the started reference.
-* FAST holds the filter's bypass for 30 us: after the power-up by hand, VREF
-* at ss_cold keeps a tail of the load mirror's pole, about 2 us, that was
-* still 1.5 mV off at 20 us (doc/notes.rst 1.40).
+* zero, to check that the AC ran about the started reference, and FAST holds
+* the filter's bypass for 30 us.
 vsup    supply  0      dc {vdd} pwl(0 0 5u {vdd})
 rsup    supply  vdd    1
 ren     vdd     en     10k

@@ -9,9 +9,7 @@ readyref output: output impedance and noise at VREF, with a resistor noise check
 * -----------------------------------------------------------------------------
 * Supply and controls
 * -----------------------------------------------------------------------------
-* FAST holds the filter's bypass for 30 us: after the power-up by hand, VREF
-* at ss_cold keeps a tail of the load mirror's pole, about 2 us, that was
-* still 1.5 mV off at 20 us (doc/notes.rst 1.40).
+* As in psrr.sp, FAST holds the filter's bypass for 30 us.
 vsup    supply  0      dc {vdd} ac 0 pwl(0 0 5u {vdd})
 rsup    supply  vdd    1
 ren     vdd     en     10k

@@ -104,7 +104,7 @@ The table below gives the three forms of the box-method coefficient side by side
 
 With the amplifier resized for the spread these figures moved by up to 1.2 ppm/C from the CI run of 794dcb9 (33.0, 25.1 and 14.4 ppm/C at tt), and that run had moved by up to 1.9 ppm/C from the CI run of f0e15cb (32.5, 25.5 and 14.3 ppm/C at tt) with the start-up changes. Neither cause was isolated; one candidate is the leakage of the start-up's switches on MIRROR and DRIVE, whose gate T rests 0.1 V to 0.24 V above VSS in regulation. Under the combined reading VREF rises from -40 C to 85 C at every corner, so its coefficient is a residual slope. Under the device library's reading VREF peaks between 20 C and 27 C. Centring between the two readings would need R2 between 38 and 38.5 units a side, where ngspice's own figure rises toward 48 ppm/C (the schematic sweep of R2 in `doc/notes.rst`, 1.32, run before this correction). The model bench's own estimate with the combined library's tc1 restored gives 18.9 to 23.8 ppm/C (21.8 at tt), a few ppm/C below the transistors, because the model holds the PNP area ratio constant over temperature (`signoff/pending`, model_area_term). The tc deck lets FAST fall only once VRAW has settled, because a cold point read while VREF still followed VRAW through RF put the combined reading at ss_cold 6 ppm/C low (`doc/notes.rst`, 1.33).
 
-The output noise at tt from 10 Hz to 100 kHz is 74.5 uV rms with ngspice's silent res_xhigh_po bodies (output bench, `make output` on 788a1f5) and 78.3 uV rms with the bodies' thermal noise restored (silicon bench in the run above), 967 nV/rtHz at 1 kHz, against 79.8 and 83.3 uV rms before the amplifier was resized, whose larger pair and current lower its noise. The start-up presets the gate of the amplifier's load near its operating point while it pulls DRIVE, so EN to READY is 12.8 to 14.8 us at every corner and at 1.62 V in the run above, against 18.2 us in the CI run of f0e15cb (both with the core extracted). It was at most 13.8 us before the amplifier was resized for the spread: VA and VB now charge into 2.25 times the pair's gate, and at ss_cold PGOOD comes 0.9 us later (`doc/notes.rst`, 1.40). PGOOD waits until VO has about 0.3 V of headroom, which regulation needs, so on a slow supply ramp READY rises only where VREF is within 0.12 %. The load's gate now carries 4.4 times its former area, and the preset that pulls it toward its operating point at wake-up grew with it to 3 IB (`doc/notes.rst`, 1.35 and 1.40). Crossings of the ranges outside the corners, the ramp case at eight more crossings, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
+The output noise at tt from 10 Hz to 100 kHz is 74.5 uV rms with ngspice's silent res_xhigh_po bodies (output bench, `make output` on 788a1f5, core extracted) and 78.3 uV rms with the bodies' thermal noise restored (silicon bench in the run above), 967 nV/rtHz at 1 kHz, against 79.8 and 83.3 uV rms before the amplifier was resized, whose larger pair and current lower its noise. The start-up presets the gate of the amplifier's load near its operating point while it pulls DRIVE, so EN to READY is 12.8 to 14.8 us at every corner and at 1.62 V in the run above, against 18.2 us in the CI run of f0e15cb (both with the core extracted). It was at most 13.8 us before the amplifier was resized for the spread: VA and VB now charge into 2.25 times the pair's gate, and at ss_cold PGOOD comes 0.9 us later (`doc/notes.rst`, 1.40). PGOOD waits until VO has about 0.3 V of headroom, which regulation needs, so on a slow supply ramp READY rises only where VREF is within 0.12 %. The load's gate now carries 4.4 times its former area, and the preset that pulls it toward its operating point at wake-up grew with it to 3 IB (`doc/notes.rst`, 1.35 and 1.40). Crossings of the ranges outside the corners, the ramp case at eight more crossings, the mismatch run from zero at ss_cold and the PGOOD trip under mismatch are recorded in `doc/notes.rst`, section 3.
 
 ![VREF against temperature](doc/vref_temperature.png)
 

@@ -18,11 +18,12 @@ Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current
 through R1. A two-stage error amplifier with a large nfet_01v8_lvt input
 pair holds the two branch nodes equal, and the R3/R4/R5 divider sums VEB
 with the scaled PTAT term. The amplifier is compensated into the source
-of its cascode, so its output holds through fast supply steps. Every resistor is a res_xhigh_po unit, and
-R2/R1 is centred on silicon, with the temperature coefficient of the
-resistor body that ngspice drops (section 4). A MOS Widlar reference
-biases the amplifier, and a start-up cell pulls both
-self-biased loops off zero. The output filter RF (about 3.5 MOhm) with the
+of its cascode, so its output holds through supply steps with edges of
+1 us or slower. Every resistor is a res_xhigh_po unit, and R2/R1 is
+centred on silicon, with the temperature coefficient of the resistor body
+that ngspice drops (section 4). A MOS Widlar reference biases the
+amplifier, and a start-up cell pulls both self-biased loops off zero.
+The output filter RF (about 3.5 MOhm) with the
 10 pF load sets a 4.5 kHz corner for supply rejection, and a switch shorts
 RF while VREF settles. A sequencer clocked at 1 MHz kicks the start-up,
 holds the filter bypass on, and raises READY after a fixed count once the
@@ -336,15 +337,13 @@ shows the wake-up at tt, 15 us after the supply came up with EN low.
 The figure is from the wake bench in the run of section 4 (core
 extracted).
 
-READY stays high through supply steps within the range. Steps of 0.36 V
-between 1.62 V and 1.98 V, up and down, with 1 us and 10 us edges, move
-VREF by at most 0.108 % at any corner and leave READY high (step bench,
-the run of section 4), because the amplifier is compensated into its
-cascode's source, so DRIVE follows VDD and VO holds. With 20 ns and
-100 ns edges the same steps moved VREF by 0.093 % and 0.098 % at tt
-(scratch runs of the step deck, core extracted), so no supply slew within
-the range is known that takes VREF out of its 0.5 % band while READY is
-high.
+READY stays high through 0.36 V supply steps between 1.62 V and 1.98 V,
+up and down, with edges of 1 us or slower, which move VREF by at most
+0.108 % at any corner (step bench, the run of section 4), because the
+amplifier is compensated into its cascode's source, so DRIVE follows VDD
+and VO holds. A faster rise fails this. A rise from 1.62 V to 1.98 V in
+100 ns or 20 ns takes PGOOD low, so READY falls, FAST bypasses RF and the
+count starts again, and VREF leaves its 0.5 % band while READY is low.
 
 6 Output impedance and load
 ===========================

@@ -395,12 +395,13 @@ in ``signoff/pending``.
      - high
      - Cc returns into PAIR_P, the source of the DRIVE cascode, in place
        of DRIVE, so DRIVE follows VDD above the crossover and VO holds
-       (``doc/notes.rst``, 1.41). The same steps move VREF by at most
-       0.108 % (1 us edges) and 0.055 % (10 us edges) over the corners,
-       and READY stays high; 20 ns and 100 ns edges moved it by 0.093 %
-       and 0.098 % at tt (scratch runs of the step deck). DC supply
-       rejection rose to 92.9 dB and the rejection at 100 kHz to
-       55.7 dB at tt.
+       (``doc/notes.rst``, 1.41). READY stays high through 0.36 V steps
+       up and down with edges of 1 us or slower, which move VREF by at
+       most 0.108 % (1 us edges) and 0.055 % (10 us edges) over the
+       corners. A rise from 1.62 V to 1.98 V in 100 ns or 20 ns takes
+       PGOOD low, so READY falls and VREF leaves its 0.5 % band while
+       READY is low. DC supply rejection rose to 92.9 dB and the
+       rejection at 100 kHz to 55.7 dB at tt.
      - ``step`` bench at every corner, 0.36 V steps up and down with 1 us
        and 10 us edges, row step_ready_off (0 us); row dip_ready still
        held (CI run of commit 2b4149c)
@@ -533,7 +534,7 @@ that covers it.
    * - The amplifier is compensated into the cascode's source: Cc and Rz
        return into PAIR_P in place of DRIVE. MOUT is 7.2/1 in place of
        4.8/2.
-     - A Miller capacitor on DRIVE made VO follow a fast supply step
+     - A Miller capacitor on DRIVE made VO follow a supply step in 1 us
        (R7.1), and MOUT 4.8/2 left the DRIVE cascode 25 mV of margin at
        sf, 1.62 V, -40 C (R7.6).
      - ``step``, ``loop`` and ``psrr`` benches at every corner; LVS of

@@ -4,7 +4,7 @@
 
 # readyref
 
-readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. The amplifier is compensated into the source of its cascode, so VO holds through fast supply steps. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero and lets go once the core's own branch current runs, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. READY is the signal the chip acts on, so PGOOD, which releases the count, rests on the amplifier's own regulation (its output device and cascodes out of triode and its input pair balanced), and READY is checked at the kit's skewed process corners sf and fs as well as the project's. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is centred on silicon, where the res_xhigh_po body has a temperature coefficient that ngspice drops, so the project's silicon bench restores it, and the body's thermal noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+readyref is a 0.75 V sub-bandgap voltage reference macro on SKY130 with power-down and a timed wake-up. Two pnp_05v5 branches at an 8:1 emitter-area ratio set a PTAT current through R1, a two-stage error amplifier holds the two branch nodes equal, and an R3/R4/R5 divider of res_xhigh_po units sums VEB with the scaled PTAT term. The amplifier is compensated into the source of its cascode, so VO holds through supply steps with edges of 1 us or slower. A MOS Widlar reference biases the amplifier, a start-up cell pulls both self-biased loops off zero and lets go once the core's own branch current runs, and a SystemVerilog sequencer clocked at 1 MHz kicks the start-up, shorts the output filter resistor while VREF settles, and then raises READY. READY is the signal the chip acts on, so PGOOD, which releases the count, rests on the amplifier's own regulation (its output device and cascodes out of triode and its input pair balanced), and READY is checked at the kit's skewed process corners sf and fs as well as the project's. VREF is back within 0.5% of its value 20 us after EN, untrimmed. R2/R1 is centred on silicon, where the res_xhigh_po body has a temperature coefficient that ngspice drops, so the project's silicon bench restores it, and the body's thermal noise, in copies of the kit's models made at run time. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
